@@ -1,0 +1,55 @@
+# ============================================================================
+# Makefile    Benches, sign-off and tests of sitka-baseband
+# ============================================================================
+
+CONFIG  ?= signoff/sitka.toml
+BENCH   ?= func
+CORNER  ?= typical
+PYTHON  ?= python3
+BUILD   := build
+
+.PHONY: setup response bench signoff check test rtl pending nodeset clean
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+setup:
+	bash .ci/install
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+response:
+	signoff sim $(CONFIG) func --corner typical
+	signoff sim $(CONFIG) trimrange --corner typical
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# hints for the awake operating point, after any change of the filter's nodes
+nodeset:
+	$(PYTHON) tools/make_nodeset.py
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/osc_counter.vvp
+
+$(BUILD)/rtl/osc_counter.vvp: rtl/osc_counter.sv rtl/osc_counter_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff validate $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

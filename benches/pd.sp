@@ -1,0 +1,25 @@
+* pd.sp    Analog supply current in power-down
+
+.include $ROOT/spice/sitka_lpf.spice
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
+.include $ROOT/benches/fixture.sp
+
+VPD   pd   0 {vddd}
+VTEST test 0 0
+VSP src_p 0 0.6
+VSN src_n 0 0.6
+
+.save i(vdda) i(vddd)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 1n 2u 0 1n
+meas tran ia avg i(vdda) from=1u to=2u
+meas tran id avg i(vddd) from=1u to=2u
+let iq_ua = -ia*1e6
+let logic_na = -id*1e9
+echo "iq_ua = $&iq_ua"
+echo "logic_na = $&logic_na"
+.endc
+.end

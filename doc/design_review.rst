@@ -1,0 +1,156 @@
+=============================
+sitka-baseband design review
+=============================
+
+1 Scope
+=======
+
+The plan of the filter was reviewed before design, by hand calculation and
+against the PDK's corner files, and again by a second reading of the plan
+and the specification. Each finding below has a failing case, a severity,
+the fix carried in the design, and the bench or printed figure that shows
+it. Rows marked *open* are listed in ``signoff/pending`` until the figure
+that covers them is met at every corner.
+
+2 Findings
+==========
+
+The table lists the findings in the order they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The power budget left out the output branches (a replica of MC and
+       a mirror of MP1 in every pair). With them, 55 uA per branch either
+       costs 9.4 mW or starves G3 at the 226 mV BP peak at fast_hot.
+     - serious
+     - 70 uA in each of the four branches of a pair, 20 uA per CMFB,
+       40 uA of bias.
+     - power bench (``power.active_mw``, with the analog and logic supply
+       currents printed apart)
+   * - R2
+     - Noise of the replica, MC, MP1 mirror and R_B adds about 3.3 times
+       the noise of R_S in each pair, which gives 37 nV/rtHz at slow_hot.
+     - serious
+     - Device-by-device budget at k near 0.9, R_S near 4.5 kohm, C_C of
+       3 pF or more and a low-voltage MP1 mirror.
+     - noise bench at typical and slow_hot (``noise.vn_1mhz_nv``, device
+       table written beside the run)
+   * - R3
+     - G4 at a tenth of its bias does not limit near 200 mV, so the test
+       oscillation grows to the loop cells' full scale and runs 2.5 to 4%
+       low. Its MC bias also drifts through R_B C_C during the count.
+     - serious
+     - PRE4 holds G4's coupled gates at VBCT in test mode, so G4 is a
+       plain follower pair at a few uA that clips, and PRE4 stays high for
+       1 us after TEST falls.
+     - trim bench (``trim.osc_err_pct``, ``trim.osc_amplitude_mv``)
+   * - R4
+     - PRE ending before the bias and the CMFB loops settle stores their
+       later movement on C_C, and the held-input response is 3.5 to 18%
+       off at 2 us. Floating nodes in power-down can wake with the
+       followers cut off.
+     - serious
+     - PRE ends 1.0 to 1.3 us after PD falls, timed by a mirror current into
+       cap_cmim. N1, BP and LP are clamped to VSS in power-down.
+     - wake bench (``wake.cm_err_mv``, ``wake.settle_err_pct``)
+   * - R5
+     - A replica that sinks 10 uA takes 1.7 us to pull twelve coupled gates
+       down from VDDA, so the cells are unbiased at 2 us.
+     - serious
+     - VBC buffer that sinks 150 uA, enabled only while PRE is high.
+     - wake bench; bias block bench ``bias_wake``
+   * - R6
+     - Shunting IREF to VSS in power-down keeps 10 uA flowing from the
+       analog rail.
+     - serious
+     - A series switch opens the IREF path in power-down. The pd bench
+       draws IREF from a source on VDDA whose clamp is its compliance.
+     - pd bench (``pd.iq_ua`` at fast_hot)
+   * - R7
+     - A noiseless simulator leaves the biquad at rest in test mode, and the
+       counter is reset only by TEST.
+     - serious
+     - G2's A pair is unbiased in test mode, a 20 fF cap_cmim on BP+ alone
+       is stepped when the filter is armed, the counter skips 16 periods
+       and raises TIMEOUT after 2 us without an edge.
+     - trim bench, started with no kick from the bench
+   * - R8
+     - A linear 5-bit law cannot meet both the span and the step limits
+       once the load capacitance, which does not scale with cap_cmim, is
+       counted.
+     - serious
+     - Two-segment law: bit 4 adds 16.3 units and puts 0.456 units beside
+       each unit of bits 0 to 3.
+     - trimrange bench (``trimrange.span_down_pct``, ``span_up_pct``,
+       ``step_max_pct``)
+   * - R9
+     - The test-mode budget left out that GL is fixed while Gm follows
+       rppd, and that the load does not follow cap_cmim.
+     - serious
+     - 1.7% for Q and load, BP losses under 0.5% of Gm, limiting 0.5%.
+     - trim bench (``trim.osc_err_pct``) at every corner
+   * - R10
+     - A linear code search needs up to 12 whole-filter transients.
+     - minor
+     - Successive approximation, five transients and one neighbour check.
+     - trim bench (``trim.transients``)
+   * - R11
+     - VCM = IREF x rppd spans 0.91 to 1.11 V over corners.
+     - minor
+     - The output common mode is stated as 1.0 +/- 0.12 V.
+     - func bench (``func.out_cm_v``)
+   * - R12
+     - N1 floating to VDDA in power-down cuts off G1's B pair while its
+       replica sources current.
+     - minor
+     - The power-down clamps of R4.
+     - wake bench at fast_hot
+   * - S1
+     - Holding G4's coupled gates at VBCT in test mode puts the whole C_C on
+       LP, which adds about 1.3 pF to C3 and runs the oscillator about 14%
+       low. Design values cannot centre it, because C3 is also the
+       normal-mode capacitor.
+     - serious
+     - In test mode the coupling plates of G4's B pair (ports CCBP and
+       CCBN of gm_cell) are switched from LP to VCM. The small load that
+       G4's coupling path puts on LP in normal mode is left to the
+       osc_tracking figure, and a matching dummy is open.
+     - trim bench (``trim.osc_err_pct``)
+   * - S2
+     - With VDDA ramping and PD low, a starved MP1 lets the replica push
+       N1, BP and LP towards VDDA, where every follower they drive stays
+       off unless CMC can sink the full replica current.
+     - serious
+     - Each cell's CMC sink is a plain NMOS whose gate the CMFB can drive
+       to within about 0.5 V of VDDA, which sinks far more than 140 uA per
+       side.
+     - cmfb block bench ``cmfb_startup``; a whole-filter supply ramp at
+       slow_cold is open
+   * - S3
+     - Waking straight into test mode fires the kick while BP is clamped
+       and releases the counter while the comparator is off, so TIMEOUT
+       rises before the filter is awake.
+     - serious
+     - One signal (ARM) is high only when TEST is high, PD is low and PRE
+       has ended. It steps the kick capacitor, enables the comparator and,
+       through a VDDD inverter pair, releases the counter.
+     - mode_logic block bench ``mode_logic_truth``; a whole-filter wake into
+       test mode is open
+   * - S4
+     - The plan did not say how a new count starts after the trim word
+       changes. A tester that keeps TEST high reads the first count again
+       for every code.
+     - serious
+     - Each rise of TEST gives exactly one count, and the counter holds
+       COUNT and DONE until TEST falls. The tester lowers TEST, writes TRIM
+       and raises TEST for every code, as the trim bench does.
+     - trim bench (one transient per code); two successive codes in the
+       counter's self-checking bench are open with that bench

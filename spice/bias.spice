@@ -1,0 +1,121 @@
+* ============================================================================
+* bias.spice    Reference mirrors and gm_cell bias voltages
+* ============================================================================
+*
+* Diffusion rule for every MOS: as = ad = 0.34u x W, ps = pd = 2 (W + ng x 0.34u),
+* with W the total width.
+
+.subckt bias VDDA VSS IREF PD TEST PRE VBN VBP VCM VBC VBCT VCP VCN
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+* minimum logic, 2:1 for the weaker PMOS
+XMIP1  pdb  PD   VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN1  pdb  PD   VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIP2  preb PRE  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN2  preb PRE  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* test enable, TEST and not PD
+XMIP3  tenb TEST VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIP4  tenb pdb  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN3  tenb TEST tn   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN4  tn   pdb  VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIP5  ten  tenb VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN5  ten  tenb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Reference input
+* ----------------------------------------------------------------------------
+* The IREF path is opened in series, never shunted, so the bench source stops.
+* switch sized for a few mV at 10 uA
+XMSW   IREF pdb  VBN  VSS  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* reference device of the shared interface
+XMN0   VBN  VBN  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNZ   VBN  PD   VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* PMOS reference
+* ----------------------------------------------------------------------------
+* 10 uA copies of the VBN device, here and below unless stated
+XMN1   VBP  VBN  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* reference device of the shared interface
+XMP1   VBP  VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPU1  VBP  pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Common-mode reference
+* ----------------------------------------------------------------------------
+* 10 uA into 100 kohm under a diode, repeated by a matched follower, so VCM can
+* charge the coupling capacitors of the unbiased pairs quickly at wake-up.
+XMP2   vcg  VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* wide matched pair for a low follower output impedance
+XMND   vcg  vcg  vcr  VSS  sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XMNF   VDDA vcg  VCM  VSS  sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+* 100 kohm, ten segments
+XRCM   vcr  VSS  VSS  rppd w=1u l=37.5u b=9
+XMN6   VCM  VBN  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNZ3  vcg  PD   VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNZ4  VCM  PD   VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Compensating-device gate bias
+* ----------------------------------------------------------------------------
+* One MC finger on seven R_C in series carries 10 uA, a seventh of I0.
+XRB1   VDDA rb1  VSS  rppd w=2u l=10u b=0
+XRB2   rb1  rb2  VSS  rppd w=2u l=10u b=0
+XRB3   rb2  rb3  VSS  rppd w=2u l=10u b=0
+XRB4   rb3  rb4  VSS  rppd w=2u l=10u b=0
+XRB5   rb4  rb5  VSS  rppd w=2u l=10u b=0
+XRB6   rb5  rb6  VSS  rppd w=2u l=10u b=0
+XRB7   rb6  rb7  VSS  rppd w=2u l=10u b=0
+* 8.6u rather than 8u makes up for the edge fingers of the 7-finger MC
+XMBC   VBC  VBC  rb7  VDDA sg13_hv_pmos w=8.6u l=0.5u ng=1 as=2.924p ad=2.924p ps=17.88u pd=17.88u
+XMN2   VBC  VBN  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPU2  VBC  pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* precharge buffer, 15 more units at 150 uA while PRE is high
+* The units run at the reference current density, so VBC moves by under 2 mV
+* when PRE falls and the coupled gates keep the value they were given.
+* 7/15 of R_C, 0.62 kohm
+XRBX   VDDA rbx  VSS  rppd w=2u l=4.52u b=0
+XMBX   bx   VBC  rbx  VDDA sg13_hv_pmos w=129u l=0.5u ng=15 as=43.86p ad=43.86p ps=268.2u pd=268.2u
+* switches sized for tens of mV at 150 uA
+XMBXS  VBC  preb bx   VDDA sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* 15 copies of the VBN device
+XMN3   nx   VBN  VSS  VSS  sg13_hv_nmos w=60u l=2u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
+XMN3S  VBC  PRE  nx   VSS  sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+
+* ----------------------------------------------------------------------------
+* Test-mode gate bias
+* ----------------------------------------------------------------------------
+* a whole MC with its R_C at 5 uA, so G4 runs 5 uA per side in TEST
+XRBT   VDDA rbt  VSS  rppd w=2u l=10u b=0
+XMBT   VBCT VBCT rbt  VDDA sg13_hv_pmos w=56u l=0.5u ng=7 as=19.04p ad=19.04p ps=116.8u pd=116.8u
+XMN4S  VBCT ten  nt   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* half the VBN device, 5 uA
+XMN4   nt   VBN  VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPU3  VBCT ten  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Cascode gates
+* ----------------------------------------------------------------------------
+* VCP near 1.0 V puts the replica drain where the MC drain sits. A diode
+* rather than a resistor pulls it down from VDDA quickly at wake-up.
+* half the VBP device, 5 uA
+XMP3   VCP  VBP  VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long device for 1.05 V at 5 uA
+XMNP   VCP  VCP  rcp  VSS  sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN5S  rcp  pdb  VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPU4  VCP  pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VCN is a replica of the mirror cascode at its current density on 0.65 V, so
+* the mirror devices keep 0.45 V and stay out of the knee of their curves.
+* 10 uA, so VCN settles in 0.5 us under the cascode gates of four cells
+XMP4   VCN  VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 10/72.5 of the 40u cascode
+XMNC   VCN  VCN  kcn  VSS  sg13_hv_nmos w=5.6u l=0.5u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+* 64.5 kohm, ten segments
+XRCN   kcn  VSS  VSS  rppd w=1u l=23.8u b=9
+XMNZ2  VCN  PD   VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bias

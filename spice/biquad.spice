@@ -1,0 +1,96 @@
+* ============================================================================
+* biquad.spice    Two-integrator biquad with damping and test swap
+* ============================================================================
+*
+* Diffusion rule for every switch: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u).
+* G2 drives BP from N1 less LP, G3 integrates BP onto LP, and G4 damps LP on
+* the loaded node, so the test-mode frequency does not depend on the load.
+
+.subckt biquad VDDA VSS N1P N1N LPP LPN VCM VBC VBCT VCP VCN VBP VBN
++ PDB TEST TESTB PREG2 PREG3 PREG4 ENG2A ARM T0 T1 T2 T3 T4 PREN
+
+* ----------------------------------------------------------------------------
+* Transconductors
+* ----------------------------------------------------------------------------
+XG2 VDDA VSS N1P N1N LPP LPN BPP BPN cmc_bp VBC ENG2A PDB PREG2 LPP LPN VCP VCN VBP gm_cell
+XG3 VDDA VSS BPP BPN VCM VCM LPP LPN cmc_lp VBC PDB VSS PREG3 VCM VCM VCP VCN VBP gm_cell
+XG4 VDDA VSS VCM VCM g4p g4n LPP LPN cmc_lp vbc4 VSS PDB PREG4 g4cp g4cn VCP VCN VBP gm_cell
+
+* ----------------------------------------------------------------------------
+* Common-mode loops
+* ----------------------------------------------------------------------------
+XCMBP VDDA VSS BPP BPN VCM cmc_bp PDB VBN cmfb
+XCMLP VDDA VSS LPP LPN VCM cmc_lp PDB VBN cmfb
+
+* ----------------------------------------------------------------------------
+* Integrating capacitors
+* ----------------------------------------------------------------------------
+* C3's fixed part is lowered by the output load and the LP gate loads, which
+* do not scale with the trim word.
+XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=64f fixed=35
+XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=80f fixed=28
+
+* ----------------------------------------------------------------------------
+* Start kick
+* ----------------------------------------------------------------------------
+* 20 fF on BP+ alone, stepped by ARM, gives about 10 mV differential.
+XCK BPP ARM cap_cmim w=3.65u l=3.65u
+
+* ----------------------------------------------------------------------------
+* Damping input swap
+* ----------------------------------------------------------------------------
+* 2u/0.45u pairs: a few kohm against gate loads only.
+XS1N LPP TESTB g4p VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS1P LPP TEST  g4p VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS2N LPN TEST  g4p VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS2P LPN TESTB g4p VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3N LPN TESTB g4n VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3P LPN TEST  g4n VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS4N LPP TEST  g4n VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS4P LPP TESTB g4n VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Damping coupling plates
+* ----------------------------------------------------------------------------
+* In test mode G4's coupled gates are held at VBCT, so its coupling plates
+* are parked on VCM. Left on LP they would add the whole C_C to C3.
+XS5N LPP TESTB g4cp VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS5P LPP TEST  g4cp VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS6N VCM TEST  g4cp VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS6P VCM TESTB g4cp VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS7N LPN TESTB g4cn VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS7P LPN TEST  g4cn VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS8N VCM TEST  g4cn VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS8P VCM TESTB g4cn VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Damping bias select
+* ----------------------------------------------------------------------------
+XS9N  VBC  TESTB vbc4 VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS9P  VBC  TEST  vbc4 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS10N VBCT TEST  vbc4 VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS10P VBCT TESTB vbc4 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Wake-up precharge
+* ----------------------------------------------------------------------------
+* BP and LP are held at VCM through most of PRE, so the coupling capacitors
+* of the cells they drive store the final common mode and not a node that
+* is still rising. PREN lets go 0.3 us before PRE ends, so a held input has
+* settled differentially by then. 4u/0.45u is about 1 kohm against 7 pF.
+XPB1 BPP PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB2 BPN PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPL1 LPP PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPL2 LPN PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+CWB1 BPP VSS 30f
+CWB2 BPN VSS 30f
+CWL1 LPP VSS 40f
+CWL2 LPN VSS 40f
+CWG1 g4p VSS 10f
+CWG2 g4n VSS 10f
+
+.ends biquad

@@ -1,0 +1,131 @@
+* ============================================================================
+* gm_cell.spice    Linearized source-follower transconductor
+* ============================================================================
+*
+* Diffusion rule for every MOS: as = ad = 0.34u x W, ps = pd = 2 (W + ng x 0.34u),
+* with W the total width.
+
+* ----------------------------------------------------------------------------
+* One side of one input pair
+* ----------------------------------------------------------------------------
+* MC feeds the follower source and is driven from the opposite input, so the
+* follower current holds. The output is the MC replica less the MP1 mirror,
+* which is exactly the current in R_S.
+.subckt gm_cell_side VDDA VSS IN CC S OUT VCP VCN VBP VBC EN ENB PRE PREB
+
+* compensating device and its replica
+* R_C of 1.33 kohm with the 56u MC gives k near 0.6. A higher k costs noise,
+* and the exact mirror keeps the THD low without it.
+XRC    VDDA rc   VSS  rppd w=2u l=10u b=0
+* seven 8u fingers, each a copy of the bias unit; wide for gm at 70 uA
+XMC    S    gc   rc   VDDA sg13_hv_pmos w=56u l=0.5u ng=7 as=19.04p ad=19.04p ps=116.8u pd=116.8u
+XRR    VDDA rr   VSS  rppd w=2u l=10u b=0
+XMR    cr   gc   rr   VDDA sg13_hv_pmos w=56u l=0.5u ng=7 as=19.04p ad=19.04p ps=116.8u pd=116.8u
+* same size as MP1, so with VCP near 1.0 V the replica drain sits at the MC drain
+XMRC   OUT  VCP  cr   VDDA sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+
+* coupling and gate bias
+* 3.1 pF, large against the 0.2 pF of the two gates it drives
+XCC    CC   gc   cap_cmim w=45.5u l=45.5u
+* 2.4 Mohm puts the coupling corner near 20 kHz and keeps its noise small
+XRB    gc   gm   VSS  rhigh w=0.5u l=80u b=9
+* precharge switch, 0.5 kohm against the 5 kohm of C_C at 10 MHz, so G4 stays
+* a plain follower pair in test mode
+XMPRE  gc   PREB VBC  VDDA sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* half-size dummy takes back the channel charge that the switch leaves on C_C
+XMPD   gc   PRE  gc   VDDA sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* opens R_B when the pair is off, so no current flows from VDDA into VBC
+XMEN   gm   ENB  VBC  VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* holds MC and its replica off, minimum size
+XMOFF  gc   EN   VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* follower
+* 40u for a VSG near 0.85 V at 70 uA, which the 3.0 V headroom needs
+XM1    x    IN   S    S    sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+
+* low-voltage mirror of the follower drain current
+* Long devices over 3 kohm of rppd keep the mirror noise near 8 nV/rtHz.
+XMN1   x    gn   dn1  VSS  sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XRD1   dn1  VSS  VSS  rppd w=2u l=23u b=0
+XMN2   kn   gn   dn2  VSS  sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XRD2   dn2  VSS  VSS  rppd w=2u l=23u b=0
+* wide for a low saturation voltage at the output
+XMNC   OUT  VCN  kn   VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+
+* flipped follower that holds the follower drain still
+* MF shares its gate with MNC, so the drains of MN1 and MN2 sit within tens of
+* mV of each other, both clear of the knee, and the mirror stays accurate. The
+* 2.5 uA that MF adds to MN1 is returned to the output by a matched source.
+* 0.6u puts the MN1 drain about 30 mV below the MN2 drain, where HD3 is lowest
+XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* quarter of the VBP device, 2.5 uA
+XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFS   gn   ENB  fb   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFZ   gn   ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFR   fr   VBP  VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFRS  OUT  ENB  fr   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends gm_cell_side
+
+* ----------------------------------------------------------------------------
+* Switch drive
+* ----------------------------------------------------------------------------
+* minimum logic, 2:1 for the weaker PMOS
+.subckt gm_cell_inv VDDA VSS A Y
+XMP    Y    A    VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN    Y    A    VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends gm_cell_inv
+
+* minimum logic, NMOS doubled for the series stack
+.subckt gm_cell_nand VDDA VSS A B Y
+XMPA   Y    A    VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB   Y    B    VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA   Y    A    mid  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB   mid  B    VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends gm_cell_nand
+
+* ----------------------------------------------------------------------------
+* Transconductor
+* ----------------------------------------------------------------------------
+.subckt gm_cell VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE
++ CCBP CCBN VCP VCN VBP
+
+* switch drive
+* Precharge acts on enabled pairs alone, so it never fights the off pull-up.
+XIA    VDDA VSS ENA  enab gm_cell_inv
+XIB    VDDA VSS ENB  enbb gm_cell_inv
+XPA    VDDA VSS PRE  ENA  preab gm_cell_nand
+XPB    VDDA VSS PRE  ENB  prebb gm_cell_nand
+XQA    VDDA VSS preab prea gm_cell_inv
+XQB    VDDA VSS prebb preb gm_cell_inv
+
+* pair A
+XAP    VDDA VSS INAP INAN sap OUTP VCP VCN VBP VBC ENA enab prea preab gm_cell_side
+XAN    VDDA VSS INAN INAP san OUTN VCP VCN VBP VBC ENA enab prea preab gm_cell_side
+* 3.2 kohm sets Gm near 213 uS with k near 0.6
+XRSA   sap  san  VSS  rppd w=2u l=24.5u b=0
+* 0.38 pF across R_S leads by about the phase that the replica and mirror
+* paths lag at 10 MHz, which would otherwise raise the biquad Q
+XCSA   sap  san  cap_cmim w=16u l=16u
+
+* pair B, opposite sign
+XBP    VDDA VSS INBP CCBN sbp OUTN VCP VCN VBP VBC ENB enbb preb prebb gm_cell_side
+XBN    VDDA VSS INBN CCBP sbn OUTP VCP VCN VBP VBC ENB enbb preb prebb gm_cell_side
+XRSB   sbp  sbn  VSS  rppd w=2u l=24.5u b=0
+XCSB   sbp  sbn  cap_cmim w=16u l=16u
+
+* ----------------------------------------------------------------------------
+* Common-mode control
+* ----------------------------------------------------------------------------
+* sinks as the shared interface fixes them, 10 uA at balance
+* No cascode: the sinks must pull 150 uA per side when a starved follower
+* leaves its replica pushing the node high, and a VCN cascode capped them
+* near 30 uA, which let the common mode latch at 2.7 V. Each sink's own
+* output conductance is about 0.2 uS.
+XMCP   OUTP CMC  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCN   OUTN CMC  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* fixed 10 uA sources, copies of the VBP device
+XMSP   sp   VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSN   sn   VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSPC  OUTP VCP  sp   VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSNC  OUTN VCP  sn   VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends gm_cell

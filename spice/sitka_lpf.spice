@@ -1,0 +1,56 @@
+* ============================================================================
+* sitka_lpf.spice    Third-order Gm-C low-pass, whole filter
+* ============================================================================
+
+.subckt sitka_lpf VDDA VDDD VSS INP INN OUTP OUTN IREF PD TEST
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMP ARMD
+
+* ----------------------------------------------------------------------------
+* Level shifters
+* ----------------------------------------------------------------------------
+XLPD VDDA VDDD VSS PD    pda   pdb   level_shift
+XLTS VDDA VDDD VSS TEST  testa testb level_shift
+XLT0 VDDA VDDD VSS TRIM0 t0    t0b   level_shift
+XLT1 VDDA VDDD VSS TRIM1 t1    t1b   level_shift
+XLT2 VDDA VDDD VSS TRIM2 t2    t2b   level_shift
+XLT3 VDDA VDDD VSS TRIM3 t3    t3b   level_shift
+XLT4 VDDA VDDD VSS TRIM4 t4    t4b   level_shift
+
+* ----------------------------------------------------------------------------
+* Bias, wake-up and mode
+* ----------------------------------------------------------------------------
+XBIAS VDDA VSS IREF pda testa pre vbn vbp vcm vbc vbct vcp vcn bias
+XWAKE VDDA VSS pda testa pre pre4 vbp pren wake_timer
+XMODE VDDA VDDD VSS pda testa testb pre pre4 eng2a preg2 preg4 arm ARMD mode_logic
+
+* ----------------------------------------------------------------------------
+* Real pole
+* ----------------------------------------------------------------------------
+XG1   VDDA VSS INP INN N1P N1N N1P N1N cmc_n1 vbc pdb pdb pre N1P N1N vcp vcn vbp gm_cell
+XCMN1 VDDA VSS N1P N1N vcm cmc_n1 pdb vbn cmfb
+XC1   N1P N1N t0 t1 t2 t3 t4 VSS cap_array unit=72f fixed=35
+
+* N1 is held at VCM through most of PRE, as BP and LP are in the biquad.
+XPN1 N1P pren vcm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPN2 N1N pren vcm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------------
+* Biquad
+* ----------------------------------------------------------------------------
+XBQ VDDA VSS N1P N1N OUTP OUTN vcm vbc vbct vcp vcn vbp vbn
++ pdb testa testb preg2 pre preg4 eng2a arm t0 t1 t2 t3 t4 pren biquad
+
+* ----------------------------------------------------------------------------
+* Test-mode comparator
+* ----------------------------------------------------------------------------
+XCMP VDDA VDDD VSS OUTP OUTN arm COMP vbn comparator
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+CWN1 N1P VSS 30f
+CWN2 N1N VSS 30f
+CWV1 vbc VSS 50f
+CWV2 vcm VSS 50f
+
+.ends sitka_lpf

@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py    Figures from the benches' waveform tables
+# ============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tables written by ngspice wrdata
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames), by name.
+
+    A complex vector is written as two columns of one name and comes back
+    as one complex column.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing table {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(header) < 2 or len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def read_raw_point(path):
+    """Vectors of the first point of an ASCII raw file (ngspice write), by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing raw file {path}")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        fields = [lines[values_at].split()[1]] + [lines[values_at + index].strip() for index in range(1, count)]
+        values = [float(field.split(",")[0]) for field in fields]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ASCII raw file ({error})") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: value that is not finite")
+    return {name: np.array([value]) for name, value in zip(names, values)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; have {', '.join(table)}")
+    return table[name]
+
+
+# ----------------------------------------------------------------------------
+# Tones
+# ----------------------------------------------------------------------------
+
+def window(time, value, start, stop, points=4096):
+    """Uniform resampling of a waveform over [start, stop)."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s outside the record "
+                           f"{time[0]:.4g}..{time[-1]:.4g} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def tones(time, value, fundamental, start, periods, harmonics=1, points=8192):
+    """Peak amplitudes of the fundamental and its harmonics over whole periods."""
+    if fundamental <= 0 or periods < 1:
+        raise MeasureError("fundamental and periods must be positive")
+    stop = start + periods / fundamental
+    grid, samples = window(time, value, start, stop, points)
+    phase = 2 * math.pi * fundamental * (grid - start)
+    result = []
+    for order in range(1, harmonics + 1):
+        component = np.mean(samples * np.exp(-1j * order * phase))
+        result.append(2 * abs(component))
+    return np.array(result)
+
+
+def thd_dbc(time, value, fundamental, start, periods, harmonics=9):
+    amplitudes = tones(time, value, fundamental, start, periods, harmonics)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    return 20 * math.log10(max(distortion, 1e-300) / amplitudes[0])
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+def cutoff_hz(frequency, response, drop_db=3.0):
+    """First frequency where the response falls drop_db below its first point."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = 20 * np.log10(np.abs(response))
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    target = magnitude[0] - drop_db
+    below = np.nonzero(magnitude < target)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"response never falls {drop_db} dB inside the sweep")
+    high = below[0]
+    low = high - 1
+    share = (magnitude[low] - target) / (magnitude[low] - magnitude[high])
+    return float(10 ** (math.log10(frequency[low]) + share *
+                        (math.log10(frequency[high]) - math.log10(frequency[low]))))
+
+
+def tian_loop_gain(voltage_run_v, voltage_run_i, current_run_v, current_run_i):
+    """Loop gain from Tian's two injections.
+
+    The probe is a zero-volt source from the driving side (node x) to the
+    driven side, with the shunt current injected into x. Each run gives
+    v(x) and the probe current i(probe).
+    """
+    v1 = np.asarray(voltage_run_v)
+    i1 = np.asarray(voltage_run_i)
+    v2 = np.asarray(current_run_v)
+    i2 = np.asarray(current_run_i)
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin at the first unity crossing of the loop gain, in degrees."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the first frequency")
+    crossing = np.nonzero(magnitude < 1)[0]
+    if crossing.size == 0:
+        raise MeasureError("loop gain never falls to one inside the sweep")
+    high = crossing[0]
+    low = high - 1
+    share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    phase = np.unwrap(np.angle(loop_gain))
+    crossing_phase = phase[low] + share * (phase[high] - phase[low])
+    unity = 10 ** (math.log10(frequency[low]) + share *
+                   (math.log10(frequency[high]) - math.log10(frequency[low])))
+    margin = 180 + math.degrees(crossing_phase)
+    margin = (margin + 180) % 360 - 180
+    return float(margin), float(unity)
+
+
+# ----------------------------------------------------------------------------
+# Time-domain events
+# ----------------------------------------------------------------------------
+
+def rising_crossings(time, value, level=0.0):
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def oscillation_hz(time, value, start, minimum_periods=8):
+    """Mean frequency of a differential oscillation from rising zero crossings."""
+    keep = time >= start
+    edges = rising_crossings(time[keep], value[keep])
+    if edges.size < minimum_periods + 1:
+        raise MeasureError(f"{max(edges.size - 1, 0)} periods after {start:.3g} s, "
+                           f"need {minimum_periods}")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def value_at(time, value, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:.4g} s outside the record")
+    return float(np.interp(instant, time, value))
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def differential(table, plus, minus):
+    return column(table, plus) - column(table, minus)
+
+
+def func_figures(folder):
+    table = read_table(os.path.join(folder, "func.txt"))
+    time = column(table, "time")
+    source = differential(table, "v(src_p)", "v(src_n)")
+    output = differential(table, "v(outp)", "v(outn)")
+    start = time[-1] - 1e-6
+    source_tones = tones(time, source, 1e6, start, 1, 30)
+    output_tones = tones(time, output, 1e6, start, 1, 30)
+    gain = 20 * math.log10(output_tones[0] / source_tones[0])
+    reject = 20 * math.log10(output_tones[0] / output_tones[29])
+    common = float(np.mean((column(table, "v(outp)") + column(table, "v(outn)"))[time >= start])) / 2
+    return {"gain_1mhz_db": gain, "reject_30mhz_db": reject,
+            "gain_30mhz_db": 20 * math.log10(output_tones[29] / source_tones[29]),
+            "out_cm_v": common}
+
+
+def thd_figures(folder):
+    table = read_table(os.path.join(folder, "thd.txt"))
+    time = column(table, "time")
+    output = differential(table, "v(outp)", "v(outn)")
+    fundamental = 797e3
+    start = time[-1] - 2 / fundamental
+    amplitudes = tones(time, output, fundamental, start, 2, 1)
+    return {"thd_dbc": thd_dbc(time, output, fundamental, start, 2),
+            "out_peak_mv": 1e3 * amplitudes[0]}
+
+
+def wake_figures(folder, fall=0.2e-6):
+    table = read_table(os.path.join(folder, "wake.txt"))
+    time = column(table, "time")
+    plus = column(table, "v(outp)")
+    minus = column(table, "v(outn)")
+    common = (plus + minus) / 2
+    difference = plus - minus
+    early = fall + 2e-6
+    final = fall + 10e-6
+    final_difference = value_at(time, difference, final)
+    if abs(final_difference) < 1e-3:
+        raise MeasureError("no differential response to the held input")
+    return {"cm_err_mv": 1e3 * abs(value_at(time, common, early) - value_at(time, common, final)),
+            "settle_err_pct": 100 * abs(value_at(time, difference, early) - final_difference)
+            / abs(final_difference),
+            "final_cm_v": value_at(time, common, final),
+            "final_diff_mv": 1e3 * final_difference}
+
+
+def cmfb_figures(folder):
+    figures = {}
+    for node in ("n1", "bp", "lp"):
+        voltage_run = read_table(os.path.join(folder, f"cmfb_{node}_v.txt"))
+        current_run = read_table(os.path.join(folder, f"cmfb_{node}_i.txt"))
+        frequency = np.real(column(voltage_run, "frequency"))
+        index = {"n1": 1, "bp": 2, "lp": 3}[node]
+        node_v, probe_i = f"v(x{index})", f"i(vprobe{index})"
+        loop = tian_loop_gain(column(voltage_run, node_v), column(voltage_run, probe_i),
+                              column(current_run, node_v), column(current_run, probe_i))
+        margin, unity = phase_margin(frequency, loop)
+        figures[f"pm_{node}_deg"] = margin
+        figures[f"ugf_{node}_mhz"] = unity / 1e6
+        figures[f"dc_gain_{node}_db"] = 20 * math.log10(abs(loop[0]))
+    return figures
+
+
+def trim_law(cutoffs, nominal=12):
+    """Span and worst adjacent step of the cutoff over the trim codes, in %."""
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    if cutoffs.size != 32 or np.any(cutoffs <= 0):
+        raise MeasureError("need 32 positive cutoffs")
+    reference = cutoffs[nominal]
+    steps = np.abs(np.diff(cutoffs)) / np.minimum(cutoffs[:-1], cutoffs[1:])
+    worst = int(np.argmax(steps))
+    return {"span_down_pct": 100 * (reference - cutoffs.min()) / reference,
+            "span_up_pct": 100 * (cutoffs.max() - reference) / reference,
+            "step_max_pct": 100 * float(steps[worst]),
+            "step_max_code": worst,
+            "monotonic": int(bool(np.all(np.diff(cutoffs) < 0)))}
+
+
+def trimrange_figures(folder):
+    cutoffs = []
+    for code in range(32):
+        table = read_table(os.path.join(folder, f"trimrange_{code}.txt"))
+        cutoffs.append(cutoff_hz(np.real(column(table, "frequency")), column(table, "out")))
+    figures = trim_law(cutoffs)
+    figures["cutoff_code0_mhz"] = cutoffs[0] / 1e6
+    figures["cutoff_code12_mhz"] = cutoffs[12] / 1e6
+    figures["cutoff_code31_mhz"] = cutoffs[31] / 1e6
+    return figures
+
+
+NOISE_ROLES = (
+    ("source", ("rsrcp", "rsrcn")),
+    ("r_s", ("xrsa", "xrsb")),
+    ("r_c", ("xrc", "xrr")),
+    ("mc", ("xmc",)),
+    ("replica", ("xmr", "xmrc")),
+    ("follower", ("xm1",)),
+    ("mirror", ("xmn1", "xmn2", "xmnc", "xrd1", "xrd2", "xml")),
+    ("r_b", ("xrb",)),
+    ("cm_control", ("xmcp", "xmcn", "xmsp", "xmsn", "xmcpc", "xmcnc", "xmspc", "xmsnc")),
+    ("cmfb", ("xcmn1", "xcmbp", "xcmlp")),
+)
+
+
+def noise_device_totals(table):
+    """Output noise density of each device, its parts (thermal, flicker) left out."""
+    names = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(name != other and name.startswith(other + "_") for other in names):
+            continue
+        totals[name[len("onoise_"):]] = float(np.real(table[name][0]))
+    if not totals:
+        raise MeasureError("no device noise in the table (is the summary point count set?)")
+    return totals
+
+
+def noise_role(device):
+    path = device.lower().split(".")
+    for role, leaves in NOISE_ROLES:
+        if any(part in leaves for part in path):
+            return role
+    return "other"
+
+
+def noise_shares(totals, output_total):
+    """Share of the output noise power by device role, in %."""
+    shares = {}
+    for device, density in totals.items():
+        role = noise_role(device)
+        shares[role] = shares.get(role, 0.0) + density ** 2
+    return {role: 100 * power / output_total ** 2 for role, power in shares.items()}
+
+
+def noise_figures(folder):
+    table = read_raw_point(os.path.join(folder, "noise_devices.raw"))
+    output = float(np.real(column(table, "onoise_spectrum")[0]))
+    figures = {}
+    for role, share in sorted(noise_shares(noise_device_totals(table), output).items()):
+        figures[f"share_{role}_pct"] = share
+    return figures
+
+
+BENCHES = {"func": func_figures, "noise": noise_figures, "trimrange": trimrange_figures, "thd": thd_figures, "wake": wake_figures, "cmfb": cmfb_figures}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

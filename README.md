@@ -1,0 +1,57 @@
+# sitka-baseband
+
+sitka-baseband is the receive channel filter of a burst-mode radio on IHP SG13G2: a fully differential third-order Gm-C Butterworth low-pass with a 10 MHz cutoff. It is built from four identical linearized source-follower transconductors, after "A 3rd-order Low-Pass Filter with High Linearity and Tunable In-band Attenuation for WiMAX/LTE Receiver" (Section 2). In each cell a degenerated PMOS above every follower is driven from the opposite input through a cap_cmim coupling capacitor, so it supplies the current that the degeneration resistor needs and the follower current holds. The filter wakes from power-down in 2 us and has a test mode in which the biquad oscillates at its natural frequency, so that a production tester can trim the cutoff with a 5-bit capacitor word.
+
+## 1 Block diagram
+
+One cell with its own output on its second input forms the real pole at N1. Three cells form the biquad, whose LP node is the output. Each integrator node has its own CMFB amplifier.
+
+```
+             G1                  G2                  G3
+INP/INN ---->A  OUT-+--N1------->A  OUT-+--BP------->A  OUT-+--LP----> OUTP/OUTN
+   (0.6 V)  +B      |     +----->B      |                   |   (1.0 V, 1 pF || 20 kohm per side)
+            |       C1    |             C2, kick            C3, G4 (B = LP, reversed in TEST)
+            +--N1---+     +------------------------LP-------+
+   CMFB on N1, BP and LP          LP ---> comparator ---> osc_counter ---> COUNT
+   IREF ---> bias (mirrors, VCM, VBC, PD switches)    PD, TEST, TRIM[4:0] ---> level_shift
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+Two commands set up a fresh machine and run the main job, the whole filter at the typical corner with its response printed:
+
+```
+make setup
+make response
+```
+
+Two commands set up a fresh machine and pass the tests, which is what CI runs before the sign-off:
+
+```
+make setup
+make check
+```
+
+`make bench BENCH=thd CORNER=slow_hot` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+
+## 4 Sign-off
+
+The project needs the `signoff` command of the chip machine, which judges every bench against the locked limits of the specification at the typical, slow_cold, slow_hot and fast_hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what the project uses, runs `make check`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## 5 Files
+
+The files are laid out as follows.
+
+| Path | Contents |
+|---|---|
+| spice/ | one block a file, hand-written SPICE subcircuits, with the reasons for the sizes beside the devices |
+| benches/ | plain ngspice decks, one a bench of the sign-off, and benches/blocks/ with each block's own short benches |
+| rtl/ | the test-mode counter in SystemVerilog, with its d_cosim wrapper |
+| tools/ | the measurements that the decks' post scripts run, and the tester's trim search |
+| tests/ | the tests of those measurements, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the datasheet, the design review and the design notes |
