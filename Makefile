@@ -8,7 +8,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending nodeset clean
+.PHONY: setup response bench signoff check test rtl pending nodeset plots results clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -31,6 +31,13 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# datasheet curves and the table of results, from the last whole sign-off run
+plots:
+	$(PYTHON) tools/plots.py
+
+results:
+	$(PYTHON) tools/results_table.py
 
 # hints for the awake operating point, after any change of the filter's nodes
 nodeset:

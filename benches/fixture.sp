@@ -2,7 +2,8 @@
 * fixture.sp    Supplies, reference, source and load around the filter
 * ============================================================================
 *
-* The including deck defines the trim bits (bit0..bit4), the PD and TEST
+* The including deck defines the trim bits (bit0..bit4), the reference's
+* rest current and switch-on time (iref_rest, iref_on), the PD and TEST
 * sources and the differential source nodes src_p and src_n.
 
 * ----------------------------------------------------------------------------
@@ -14,14 +15,17 @@ VDDD vddd 0 {vddd}
 * ----------------------------------------------------------------------------
 * Reference current
 * ----------------------------------------------------------------------------
-* The bench source is drawn from VDDA. A diode-connected NMOS from the pin
-* back to VDDA is its compliance, so an open IREF pin (power-down) rises
-* about 1.5 V above VDDA and costs the analog supply nothing. An ideal diode
-* clamp stalled the time step when PRE fell, and so does a pin with no
-* capacitance of its own, so the source has the 1 pF of a pad and its wire.
-IREF vdda iref 10u
+* The bench source is drawn from VDDA. A PMOS from the pin back to VDDA is
+* its compliance, so an open IREF pin rises to about VDDA + 1 V and costs
+* the analog supply nothing. The PMOS's well sits on a bench rail 2 V above
+* VDDA, so neither junction conducts at any pin voltage, and the pin has
+* the 1 pF of a pad and its wire. A bench that wakes the filter keeps its
+* source off until PD falls at iref_on, as a tester would, because the DC
+* solver does not converge on a pin held at its compliance (slow_cold).
+IREF vdda iref pwl(0 {iref_rest} {iref_on} {iref_rest} {iref_on + 1n} 10u)
 CIREF iref 0 1p
-XCLAMP iref iref vdda 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VWELL well 0 {vdd + 2}
+XCLAMP vdda vdda iref well sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ----------------------------------------------------------------------------
 * Source and load

@@ -1,7 +1,7 @@
 * func.sp    Whole filter, 1 MHz and 30 MHz tones at code 12
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=0 iref_on=100n
 .include $ROOT/benches/fixture.sp
 
 * ----------------------------------------------------------------------------

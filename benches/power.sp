@@ -1,7 +1,7 @@
 * power.sp    Active power from both supplies, awake and idle
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=0 iref_on=100n
 .include $ROOT/benches/fixture.sp
 
 VPD   pd   0 pwl(0 {vddd} 100n {vddd} 101n 0)

@@ -1,7 +1,7 @@
 * trimrange.sp    Cutoff over all 32 trim codes
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=10u iref_on=1
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/awake_nodeset.sp
 

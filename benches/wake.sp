@@ -1,7 +1,7 @@
 * wake.sp    Held input, PD falls, output read at 2 us and 10 us
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=0 iref_on=200n
 .include $ROOT/benches/fixture.sp
 
 * ----------------------------------------------------------------------------

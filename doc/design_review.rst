@@ -59,7 +59,10 @@ The table lists the findings in the order they were raised.
        followers cut off.
      - serious
      - PRE ends 1.0 to 1.3 us after PD falls, timed by a mirror current into
-       cap_cmim. N1, BP and LP are clamped to VSS in power-down.
+       cap_cmim. N1, BP and LP are clamped to VSS in power-down. The case
+       held in simulation too (N1 still at 0.8 V when PRE ended, +5.6 dB
+       that decayed over 10 us), so N1, BP and LP are also held at VCM
+       until PREN ends, about 0.3 us before PRE.
      - wake bench (``wake.cm_err_mv``, ``wake.settle_err_pct``)
    * - R5
      - A replica that sinks 10 uA takes 1.7 us to pull twelve coupled gates
@@ -121,19 +124,21 @@ The table lists the findings in the order they were raised.
      - serious
      - In test mode the coupling plates of G4's B pair (ports CCBP and
        CCBN of gm_cell) are switched from LP to VCM. The small load that
-       G4's coupling path puts on LP in normal mode is left to the
-       osc_tracking figure, and a matching dummy is open.
+       G4's coupling path puts on LP in normal mode has no dummy, and is
+       left to the osc_tracking figure (1.3% at typical).
      - trim bench (``trim.osc_err_pct``)
    * - S2
      - With VDDA ramping and PD low, a starved MP1 lets the replica push
        N1, BP and LP towards VDDA, where every follower they drive stays
        off unless CMC can sink the full replica current.
      - serious
-     - Each cell's CMC sink is a plain NMOS whose gate the CMFB can drive
-       to within about 0.5 V of VDDA, which sinks far more than 140 uA per
-       side.
-     - cmfb block bench ``cmfb_startup``; a whole-filter supply ramp at
-       slow_cold is open
+     - The case was seen in DC: G1 with its CMFB settled at 3.05 V on N1,
+       because a VCN cascode capped each CMC sink near 30 uA. The sinks are
+       now plain NMOS devices that pull up to 170 uA per side when the CMFB
+       drives CMC to its top, and the CMFB's start-up device hands it the
+       whole tail once the node rises.
+     - cmfb block bench ``cmfb_startup``; the awake operating point of the
+       ``cmfb`` bench; a whole-filter supply ramp at slow_cold is open
    * - S3
      - Waking straight into test mode fires the kick while BP is clamped
        and releases the counter while the comparator is off, so TIMEOUT

@@ -47,7 +47,7 @@ DECK = """awake operating point
 .include header.spice
 {leaves}.include {root}/spice/sitka_lpf.spice
 .include {root}/spice/biquad.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=0 iref_on=100n
 .include {root}/benches/fixture.sp
 VPD   pd   0 pwl(0 {{vddd}} 100n {{vddd}} 101n 0)
 VTEST test 0 0

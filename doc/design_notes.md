@@ -34,6 +34,22 @@ A cap_cmim instance given `w={sf}` came out 1 um wide, because the kit's cap_cmi
 
 The first trim deck read a count of zero after a full count. d_cosim maps the first node of an instance's bracket to the most significant bit of the Verilog port vector, so CLK and COMP were exchanged. The deck now lists the nodes most significant first ([COMP ARM CLK] and [TIMEOUT DONE COUNT9 .. COUNT0]).
 
-## 9 The awake operating point does not converge
+## 9 The common mode latched high in DC
 
-A DC operating point of the whole filter with PD low fails: gmin and source stepping reach singular matrices at the CMFB sense resistors, and the transient operating point stops on a time step too small. Solved block by block, G1 with its CMFB settles at 3.05 V on N1 with CMC at 1.9 V, which is the latched-high common mode of a starved follower (the replica sources 70 uA per side while MP1 carries none). The CMC sinks in gm_cell are cascoded with VCN, and the cascode limits the pull-down that the CMFB can command. The transient benches are unaffected, because they wake from power-down with the nodes clamped, but the .ac and .noise benches need an awake operating point. This is open (see section 5 of the datasheet).
+Solved block by block, G1 with its CMFB settled at 3.05 V on N1 with CMC at 1.9 V. That is the latched-high common mode of a starved follower, where the replica sources 70 uA per side while MP1 carries none. The CMC sinks in gm_cell were cascoded with VCN, and the cascode capped their current near 30 uA whatever CMC commanded. The cascodes are removed, so each sink pulls up to 170 uA per side when the CMFB drives CMC to its top, and the high state is no longer a solution. The sink's own output conductance is about 0.2 uS per side.
+
+## 10 The awake operating point stalled on the bench source
+
+The DC solver failed on the awake filter with singular matrices and then a transient operating point that stopped on a time step too small, blamed first on the ideal compliance diode at IREF and then on the IREF node itself. The bench's reference source now has a diode-connected NMOS back to VDDA as its compliance and 1 pF of pin capacitance, and every transient bench limits its time step to 1 ns, where a 5 ns limit stalled when PRE fell. The DC solver still does not find the awake state from scratch, so the .ac and .noise benches and the trim search start from hints (benches/awake_nodeset.sp and benches/cmfb_nodeset.sp), written by tools/make_nodeset.py from the end of a typical wake-up transient. Hints only start the solver, so the operating point is still solved at every corner.
+
+## 11 PRE ended early in the filter
+
+In its own bench the wake timer held PRE for 1.19 us, but in the filter PRE ended 0.75 us after PD fell. The bias's VBP dips to 1.4 V for about 50 ns as it wakes, and the ramp mirror passed that burst to the ramp capacitor. The mirror's gate is now filtered by 0.5 Mohm of rhigh and 0.2 pF of cap_cmim, and the ramp capacitor is 1.43 pF, which gives 1.13 us in the filter at typical.
+
+## 12 Precharged nodes stored a zero difference
+
+Holding N1, BP and LP at VCM until PRE ended stored a zero differential on every coupling capacitor, while a held input puts 100 mV on N1 and LP. The response at 2 us was then 16% off. The node switches now follow PREN, which the wake timer ends about 0.3 us before PRE from a lower threshold on the same ramp, so the filter settles to the held input while the coupled gates are still on VBC. The response at 2 us is then within 0.3% at typical.
+
+## 13 The trim transient ran four times slower than the filter
+
+The 40 MHz reference, fed to the counter as an analog pulse through a bridge, put a breakpoint on every edge. The trim deck now drives the counter from a digital oscillator (d_osc) and runs at 1 ns steps, about 6 minutes of CPU for one code at typical. Noise crossings while the loop is still at rest also made the first rising edges of LP useless for the frequency, so the oscillation is measured over the last 32 periods before DONE, which are the ones the counter counted.
