@@ -74,55 +74,14 @@ LEAF_BLOCKS = ("gm_cell", "cmfb", "cap_array", "bias", "wake_timer", "level_shif
                "comparator", "mode_logic")
 
 
-def corner_hints(root, header, netlist, folder):
-    """Awake node voltages at this corner, from a wake-up transient, as hints.
-
-    The committed hints are from the typical corner, and at slow_cold they
-    do not bring the DC solver to the awake state.
-    """
-    text = deck_head(root, header, netlist, NOMINAL_CODE, "").replace(
-        "VPD pd 0 0", "VPD pd 0 pwl(0 {vddd} 100n {vddd} 101n 0)") + """
-VTEST test 0 0
-VSP src_p 0 0.6
-VSN src_n 0 0.6
-.control
-set num_threads=1
-option method=gear reltol=1e-4
-tran 1n 4u 0 1n uic
-wrnodev awake_nodes.txt
-quit
-.endc
-.end
-"""
-    run_deck(folder, "wake.sp", text)
-    hints = []
-    with open(os.path.join(folder, "awake_nodes.txt")) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 4 or fields[0] != ".ic":
-                continue
-            name, value = fields[1][2:-1], float(fields[3])
-            if not np.isfinite(value):
-                raise TrimError("the wake-up transient did not finish")
-            if name.startswith("xdut.") and "#" not in name and not any(
-                    part in ("xc1", "xc2", "xc3") or part.startswith("xlt") for part in name.split(".")):
-                hints.append(f".nodeset v({name})={value:.5f}")
-    if len(hints) < 50:
-        raise TrimError(f"only {len(hints)} awake nodes")
-    path = os.path.join(folder, "corner_nodeset.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(hints) + "\n")
-    return path
-
-
-def deck_head(root, header, netlist, code, hints):
+def deck_head(root, header, netlist, code):
     """Header, the biquad as signoff hands it over, and the other blocks.
 
     The netlist comes first, so its biquad (and, while that is a schematic,
     its children) wins over the schematic files that follow.
     """
     params = " ".join(f"bit{index}={value}" for index, value in enumerate(bits_of(code)))
-    params += " iref_rest=10u iref_on=1" if hints else " iref_rest=0 iref_on=100n"
+    params += " iref_rest=10u iref_on=1"
     leaves = "".join(f".include {root}/spice/{name}.spice\n" for name in LEAF_BLOCKS)
     return f"""trim search deck
 .include {header}
@@ -130,12 +89,13 @@ def deck_head(root, header, netlist, code, hints):
 {leaves}.include {root}/spice/sitka_lpf.spice
 .param {params}
 .include {root}/benches/fixture.sp
-{hints}VPD pd 0 0
+.include {root}/benches/awake_nodeset.sp
+VPD pd 0 0
 """
 
 
-def oscillation_deck(root, header, netlist, code, vvp, hints):
-    return deck_head(root, header, netlist, code, f".include {hints}\n") + f"""
+def oscillation_deck(root, header, netlist, code, vvp):
+    return deck_head(root, header, netlist, code) + f"""
 * Test mode from the awake operating point, no kick from the bench
 VTEST test 0 pwl(0 0 50n 0 51n {{vddd}})
 VSP src_p 0 0.6
@@ -175,13 +135,13 @@ quit
 """
 
 
-def response_deck(root, header, netlist, codes, hints):
+def response_deck(root, header, netlist, codes):
     lines = ""
     for code in codes:
         for index, value in enumerate(bits_of(code)):
             lines += f"alterparam bit{index} = {value}\n"
         lines += f"reset\nac dec 50 0.5meg 50meg\nlet out = v(outp) - v(outn)\nwrdata response_{code}.txt out\n"
-    return deck_head(root, header, netlist, NOMINAL_CODE, f".include {hints}\n") + f"""
+    return deck_head(root, header, netlist, NOMINAL_CODE) + f"""
 VTEST test 0 0
 VIN   vin   0 dc 0 ac 1
 VCMIN vcmin 0 0.6
@@ -289,11 +249,10 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(root, "rtl/osc_counter.sv"),
                     os.path.join(root, "rtl/osc_counter_cosim.sv")], check=True)
 
-    hints = corner_hints(root, header, netlist, folder)
     runs = {}
 
     def count_at(code):
-        run_deck(folder, f"osc_{code}.sp", oscillation_deck(root, header, netlist, code, vvp, hints))
+        run_deck(folder, f"osc_{code}.sp", oscillation_deck(root, header, netlist, code, vvp))
         count, time, output = read_oscillation(os.path.join(folder, f"osc_{code}.txt"))
         runs[code] = (count, time, output)
         print(f"trim: code {code:2d} count {count}", file=sys.stderr)
@@ -304,7 +263,7 @@ def main():
     oscillation_hz, amplitude, counted_hz = oscillation_figures(time, output, count)
 
     codes = sorted({code, NOMINAL_CODE})
-    run_deck(folder, "response.sp", response_deck(root, header, netlist, codes, hints))
+    run_deck(folder, "response.sp", response_deck(root, header, netlist, codes))
     cutoff = {}
     for each in codes:
         table = measure.read_table(os.path.join(folder, f"response_{each}.txt"))
