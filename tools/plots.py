@@ -48,7 +48,8 @@ def main(run):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         folder = os.path.join(source, corner)
-        if not os.path.isdir(folder):
+        if not all(os.path.isfile(os.path.join(folder, f"trimrange_{code}.txt")) for code in range(32)):
+            print(f"plots: {corner} has no complete trimrange run, left out")
             continue
         cutoffs = [measure.cutoff_hz(*response(folder, code)) / 1e6 for code in range(32)]
         axes.plot(range(32), cutoffs, marker=".", label=corner)

@@ -3,7 +3,6 @@
 # results_table.py    Table of results from a sign-off run
 # ============================================================================
 
-import csv
 import os
 import re
 import subprocess
@@ -43,20 +42,42 @@ def holds(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def read_values(path):
-    if not os.path.isfile(path):
-        raise SystemExit(f"results_table: no {path}; run the whole sign-off first")
+def read_values(run, rows):
+    """Figures of every row, by corner, from the logs of each bench run.
+
+    A run that failed at one corner leaves no value there, while the others
+    still count, so the logs are read rather than the run's summary.
+    """
+    spec = os.path.join(run, "spec")
+    if not os.path.isdir(spec):
+        raise SystemExit(f"results_table: no {spec}; run the whole sign-off first")
     values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            corner = re.sub(r"_sample_\d+$", "", record["where"])
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-            values[record["row"]].setdefault("netlist", set()).add(record["netlist"])
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        folder = os.path.join(spec, bench)
+        if not os.path.isdir(folder):
+            continue
+        pattern = re.compile(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$")
+        for where in sorted(os.listdir(folder)):
+            if ("_sample_" in where) != bool(row.get("samples")):
+                continue
+            corner = re.sub(r"_sample_\d+$", "", where)
+            for log in ("post.log", "command.log", "run.log"):
+                path = os.path.join(folder, where, log)
+                if not os.path.isfile(path):
+                    continue
+                with open(path, errors="replace") as handle:
+                    found = [float(match.group(1)) for match in map(pattern.match, handle) if match]
+                if found:
+                    values.setdefault(row["name"], {}).setdefault(corner, []).append(found[-1])
+                    break
     return values
 
 
 def table(rows, values, run):
-    lines = [f"The figures come from `{run}`, on the netlists named in the last column.", "",
+    lines = [f"The figures come from `{run}`, each the worst over its mismatch samples, "
+             "on the netlist named in the last column. A blank cell was not measured at that corner "
+             "(see signoff/pending).", "",
              "| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -70,13 +91,19 @@ def table(rows, values, run):
                 cells.append(f"{value:.4g}" + (f" ({len(found)} samples)" if len(found) > 1 else ""))
             else:
                 cells.append("")
+        applicable = row.get("corners", list(CORNERS))
+        missing = [corner for corner in applicable if corner not in measured]
         if not everything:
             status = "not measured"
         elif row.get("stretch"):
             status = "reported"
+        elif not all(holds(row, value) for value in everything):
+            status = "missed"
+        elif missing:
+            status = "met where measured"
         else:
-            status = "met" if all(holds(row, value) for value in everything) else "missed"
-        netlist = ", ".join(sorted(measured.get("netlist", []))) or "none"
+            status = "met"
+        netlist = "schematic" if everything else ""
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {netlist} |")
     return "\n".join(lines)
 
@@ -84,7 +111,8 @@ def table(rows, values, run):
 def main():
     with open(os.path.join(ROOT, "signoff", "sitka.limits.toml"), "rb") as handle:
         rows = tomllib.load(handle)["spec"]
-    values = read_values(os.path.join(ROOT, "build", "signoff", "sitka", "spec", "values.csv"))
+    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "sitka")
+    values = read_values(run, rows)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "an uncommitted tree"
     text = table(rows, values, f"signoff run signoff/sitka.toml at commit {commit}")

@@ -45,7 +45,46 @@ Each rise of TEST gives exactly one count. The tester searches the code by succe
 
 The figures below come from the whole sign-off run (`signoff run signoff/sitka.toml`) on schematics with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet, because neither is built.
 
-RESULTS_TABLE
+<!-- results: written by tools/results_table.py -->
+The figures come from `signoff run signoff/sitka.toml at commit 88971a8`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz | 10.16 |  | 9.943 |  | met where measured | schematic |
+| cutoff_untrimmed | reported | 9.554 |  | 7.717 |  | reported | schematic |
+| osc_tracking | <= 3 % | 1.368 |  | 0.1309 |  | met where measured | schematic |
+| trim_span_down | >= 30 % | 34.41 |  |  |  | met where measured | schematic |
+| trim_span_up | >= 30 % | 31.94 |  |  |  | met where measured | schematic |
+| trim_step | <= 3 % | 2.723 |  |  |  | met where measured | schematic |
+| passband_gain | >= -1 dB, <= 1 dB | -0.07058 |  | -0.09193 | -0.07755 | met where measured | schematic |
+| stopband | >= 24 dB | 29.52 |  | 34.4 | 26.6 | met | schematic |
+| thd | <= -40 dBc | -73.37 |  | -77.52 | -71.61 | met where measured | schematic |
+| thd_mismatch | <= -40 dBc | -59.79 (4 samples) |  |  |  | met where measured | schematic |
+| noise | <= 35 nV/rtHz | 30.54 |  | 35.43 |  | missed | schematic |
+| cell_thd | reported | -68.19 |  |  |  | reported | schematic |
+| follower_thd | reported | -46.7 |  |  |  | reported | schematic |
+| active_power | <= 6.5 mW | 6.307 |  |  |  | met | schematic |
+| powerdown_current | <= 2 uA |  |  |  | 0.01678 | met | schematic |
+| wake_cm | <= 10 mV | 0.1148 |  | 0.4111 | 0.2763 | met where measured | schematic |
+| wake_settle | <= 1 % | 0.008923 |  | 0.2475 | 0.5868 | met where measured | schematic |
+| cmfb_n1_margin | >= 45 deg | 65.43 | 94.46 | 64.94 | 57.44 | met | schematic |
+| cmfb_bp_margin | >= 45 deg | 67.1 | 84.5 | 67.86 | 59.35 | met | schematic |
+| cmfb_lp_margin | >= 45 deg | 83.38 | 158.8 | 82.78 | 66.1 | met | schematic |
+| model_cutoff | <= 2 % |  |  |  |  | not measured |  |
+| im3 | <= -50 dBc (stretch) |  |  |  |  | not measured |  |
+| counter_bench | <= 0 |  |  |  |  | not measured |  |
+| counter_checks | >= 4 |  |  |  |  | not measured |  |
+| counter_reset | <= 0 |  |  |  |  | not measured |  |
+| flow_violations | <= 0 |  |  |  |  | not measured |  |
+| flow_setup | >= 0 ns |  |  |  |  | not measured |  |
+| flow_hold | >= 0 ns |  |  |  |  | not measured |  |
+<!-- end of results -->
+
+The response at three trim codes and the cutoff over the trim word come from the trimrange bench of the same run (schematic), drawn by tools/plots.py. Corners whose trimrange run did not converge are left out of the second figure.
+
+![Response at typical](response.png)
+
+![Cutoff over the trim word](trim_law.png)
 
 ## 6 Open items
 
