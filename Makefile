@@ -8,7 +8,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending nodeset plots results clean
+.PHONY: setup response bench signoff check test rtl pending crossings plots results clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -39,9 +39,9 @@ plots:
 results:
 	$(PYTHON) tools/results_table.py
 
-# hints for the awake operating point, after any change of the filter's nodes
-nodeset:
-	$(PYTHON) tools/make_nodeset.py
+# every block bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py
 
 # ----------------------------------------------------------------------------
 # Tests

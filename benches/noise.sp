@@ -1,16 +1,15 @@
 * noise.sp    Input-referred noise at 1 MHz from a 1 kohm source
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=10u iref_on=1
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 tpd=1u iref_rest={10u*(1-ramp)} iref_on={tpd}
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/awake_nodeset.sp
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 * The 1 kohm source is the fixture's pair of 500 ohm resistors, so its own
 * noise is part of the figure, as it is in the budget.
-VPD   pd   0 0
+VPD   pd   0 pwl(0 0 {tramp} {vddd*ramp} {tpd} {vddd*ramp} {tpd + 1n} 0)
 VTEST test 0 0
 VIN   vin   0 dc 0 ac 1
 VCMIN vcmin 0 0.6

@@ -14,7 +14,11 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
+import awake  # noqa: E402
 import measure  # noqa: E402
+import retrim  # noqa: E402
+import spicerun  # noqa: E402
+import testmode  # noqa: E402
 import trim_search  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -198,8 +202,8 @@ def test_oscillation_fails_without_periods():
 
 
 def test_wake_errors_known_answer(tmp_path):
-    time = np.linspace(0, 10.4e-6, 10401)
-    settle = np.exp(-(time - 0.2e-6) / 0.5e-6) * (time > 0.2e-6)
+    time = np.linspace(0, 11.2e-6, 11201)
+    settle = np.exp(-(time - 1.0e-6) / 0.5e-6) * (time > 1.0e-6)
     plus = 1.0 + 0.05 - 0.02 * settle
     minus = 1.0 - 0.05 - 0.02 * settle
     write_table(tmp_path / "wake.txt", ["time", "v(outp)", "v(outn)"], [time, plus, minus])
@@ -213,63 +217,249 @@ def test_wake_errors_known_answer(tmp_path):
 # Trim search
 # ----------------------------------------------------------------------------
 
-def counts_for(gain, offset=0.0):
-    # count rises with capacitance: C(code) follows the two-segment law
-    def law(code):
-        bits = [(code >> bit) & 1 for bit in range(5)]
-        low = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
-        return 35 + low * (1 + 0.456 * bits[4]) + 16.3 * bits[4]
-    return lambda code: round(gain * law(code) + offset)
+def law():
+    # C2 unit 64 fF, fixed 35; C3 unit 80 fF, fixed 28; 0.55 pF of load
+    return trim_search.TrimLaw(64e-15, 35, 80e-15, 28)
 
 
-def test_search_finds_nominal_code():
-    code, counts = trim_search.successive_approximation(counts_for(128 / 47))
-    assert code == 12
-    assert len(counts) <= 6
+def test_law_units_two_segments():
+    assert trim_search.law_units(12) == pytest.approx(12)
+    assert trim_search.law_units(16) == pytest.approx(16.3)
+    assert trim_search.law_units(31) == pytest.approx(15 * 1.456 + 16.3)
 
 
-@pytest.mark.parametrize("gain", [2.0, 2.4, 2.9, 3.4])
-def test_search_matches_exhaustive(gain):
-    count_at = counts_for(gain)
-    code, _ = trim_search.successive_approximation(count_at)
-    best = min(range(32), key=lambda candidate: abs(count_at(candidate) - 128))
-    assert abs(count_at(code) - 128) == abs(count_at(best) - 128)
+def test_prediction_finds_the_code_of_a_known_count():
+    # counts made from the law itself with code 20 at exactly 128
+    table = law().predicted_counts(20, 128)
+    code, neighbour = law().prediction(table[12])
+    assert code == 20
+    assert neighbour in (19, 21)
 
 
-def test_search_neighbour_in_both_orders():
-    # 126 below and 129 above: the upper neighbour is nearer
-    table = {code: 100 + 2 * code for code in range(32)}
-    table[13], table[14] = 126, 129
-    code, _ = trim_search.successive_approximation(lambda code: table[code])
-    assert code == 14
-    table[13], table[14] = 127, 130
-    code, _ = trim_search.successive_approximation(lambda code: table[code])
-    assert code == 13
+def test_prediction_neighbour_lies_across_the_target():
+    # 12 reads 128 x 1.01 (a little high): code 12 stays, neighbour below
+    code, neighbour = law().prediction(128 * 1.01)
+    assert (code, neighbour) == (12, 11)
+    code, neighbour = law().prediction(128 * 0.99)
+    assert (code, neighbour) == (12, 13)
 
 
-def test_search_fails_when_nothing_oscillates():
-    with pytest.raises(trim_search.TrimError):
-        trim_search.successive_approximation(lambda code: None)
+def test_prediction_moves_the_right_way():
+    # a count far above 128 means too much capacitance: fewer units
+    high, _ = law().prediction(160)
+    low, _ = law().prediction(100)
+    assert high < 12 < low
 
 
-def test_oscillation_reader_rejects_unfinished_run(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    names = ["time", "v(outp)", "v(outn)", "v(adone)", "v(atimeout)"] + [f"v(a{bit})" for bit in range(10)]
-    columns = [time, time * 0, time * 0, time * 0, time * 0] + [time * 0] * 10
-    write_table(tmp_path / "osc.txt", names, columns)
-    with pytest.raises(trim_search.TrimError):
-        trim_search.read_oscillation(str(tmp_path / "osc.txt"))
+def test_prediction_clamps_at_the_ends():
+    code, neighbour = law().prediction(1000)
+    assert (code, neighbour) == (0, 1)
+    code, neighbour = law().prediction(10)
+    assert (code, neighbour) == (31, 30)
 
 
-def test_oscillation_reader_count(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    ones = np.ones_like(time)
-    bits = [(128 >> bit) & 1 for bit in range(10)]
-    names = ["time", "v(outp)", "v(outn)", "v(adone)", "v(atimeout)"] + [f"v(a{bit})" for bit in range(10)]
-    columns = [time, time * 0, time * 0, ones, time * 0] + [ones * bit for bit in bits]
-    write_table(tmp_path / "osc.txt", names, columns)
-    count, _, _ = trim_search.read_oscillation(str(tmp_path / "osc.txt"))
-    assert count == 128
+def test_nearest_in_both_orders():
+    assert trim_search.nearest({13: 126, 14: 129}) == 14
+    assert trim_search.nearest({13: 127, 14: 130}) == 13
+    assert trim_search.nearest({14: 130, 13: 127}) == 13
+    assert trim_search.nearest({9: 127, 10: 129}) == 9
+    assert trim_search.nearest({9: None, 10: 140}) == 10
+
+
+def test_nearest_fails_when_nothing_oscillates():
+    with pytest.raises(spicerun.RunError):
+        trim_search.nearest({12: None, 13: None})
+
+
+def test_law_read_from_the_biquad(tmp_path):
+    path = tmp_path / "biquad.spice"
+    path.write_text("XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=64f fixed=35\n"
+                    "XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=80f fixed=28\n")
+    read = trim_search.TrimLaw.from_biquad(str(path))
+    assert (read.unit2, read.fixed2, read.unit3, read.fixed3) == pytest.approx((64e-15, 35, 80e-15, 28))
+    path.write_text("XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=64f fixed=35\n")
+    with pytest.raises(spicerun.RunError):
+        trim_search.TrimLaw.from_biquad(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Test-mode records
+# ----------------------------------------------------------------------------
+
+COUNT_NAMES = (["time", "v(outp)", "v(outn)", "v(test)", "v(adone)", "v(atimeout)"]
+               + [f"v(a{bit})" for bit in range(10)])
+
+
+def write_counts(path, time, test, done, timeout, count, output=None):
+    """A record whose count bits show count while done is high."""
+    output = np.zeros_like(time) if output is None else output
+    bits = [np.where(done > 0.5, (count >> bit) & 1, 0) * 1.0 for bit in range(10)]
+    write_table(path, COUNT_NAMES, [time, output / 2, -output / 2, test, done, timeout] + bits)
+
+
+def test_count_of_a_run_stopped_on_done(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    test = (time > 0.1e-6) * 1.2
+    done = (time >= 1e-6) * 1.0
+    write_counts(tmp_path / "c.txt", time, test, done, 0 * time, 128)
+    results, _, _ = testmode.read_counts(str(tmp_path / "c.txt"))
+    assert [result["count"] for result in results] == [128]
+    assert results[0]["rise"] == pytest.approx(0.11e-6)
+
+
+def test_counts_of_two_windows(tmp_path):
+    # TEST high 0.1..0.5 us with DONE from 0.4, then 0.6..1 us with TIMEOUT at 0.9
+    time = np.linspace(0, 1e-6, 1001)
+    test = (((time > 0.1e-6) & (time < 0.5e-6)) | (time > 0.6e-6)) * 1.2
+    done = ((time > 0.4e-6) & (time < 0.5e-6)) * 1.0
+    timeout = (time > 0.9e-6) * 1.0
+    write_counts(tmp_path / "c.txt", time, test, done, timeout, 135)
+    results, _, _ = testmode.read_counts(str(tmp_path / "c.txt"))
+    assert [result["count"] for result in results] == [135, None]
+    assert results[1]["end"] == pytest.approx(0.901e-6, abs=2e-9)
+
+
+def test_window_without_done_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    write_counts(tmp_path / "c.txt", time, (time > 0.1e-6) * 1.2, 0 * time, 0 * time, 0)
+    with pytest.raises(spicerun.RunError):
+        testmode.read_counts(str(tmp_path / "c.txt"))
+
+
+def test_record_without_test_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    write_counts(tmp_path / "c.txt", time, 0 * time, 0 * time, 0 * time, 0)
+    with pytest.raises(spicerun.RunError):
+        testmode.read_counts(str(tmp_path / "c.txt"))
+
+
+def test_oscillation_figures_skip_rest_noise():
+    # noise crossings until 0.3 us, then 9.43 MHz at 150 mV; 135 counts are
+    # 9.48 MHz; TEST rose at 0.1 us and the amplitude is half grown at once
+    time = np.linspace(0, 5.2e-6, 52001)
+    output = np.where(time < 0.3e-6, 1e-6 * np.sin(2 * math.pi * 500e6 * time),
+                      0.15 * np.sin(2 * math.pi * 9.43e6 * (time - 0.3e-6)))
+    figures = testmode.oscillation_figures(time, output, 135, 0.1e-6, 5.2e-6)
+    assert figures["frequency"] == pytest.approx(9.43e6, rel=1e-3)
+    assert figures["amplitude"] == pytest.approx(0.15, rel=1e-2)
+    assert figures["counted"] == pytest.approx(32 * 40e6 / 135)
+    assert figures["start"] == pytest.approx(0.2e-6 + 1 / (4 * 9.43e6) / 3, rel=0.1)
+
+
+def test_oscillation_start_time_of_a_growing_tone():
+    # amplitude grows as 1 - exp(-t/0.5 us) from the TEST rise at 1 us: half
+    # the final amplitude is reached 0.35 us later
+    time = np.linspace(0, 8e-6, 160001)
+    envelope = np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 0.5e-6), 0)
+    output = 0.2 * envelope * np.sin(2 * math.pi * 10e6 * time)
+    figures = testmode.oscillation_figures(time, output, 128, 1e-6, 8e-6)
+    assert figures["start"] == pytest.approx(0.5e-6 * math.log(2), abs=0.03e-6)
+    assert figures["frequency"] == pytest.approx(10e6, rel=1e-3)
+
+
+def test_oscillation_figures_need_periods():
+    time = np.linspace(0, 1e-6, 10001)
+    with pytest.raises(spicerun.RunError):
+        testmode.oscillation_figures(time, 0.1 * np.sin(2 * math.pi * 10e6 * time), 128, 0, 1e-6)
+
+
+def retrim_folder(tmp_path, awake, wake, seconds):
+    time = np.linspace(0, 1e-6, 1001)
+    single_test = (time > 0.1e-6) * 1.2
+    single_done = (time >= 1e-6) * 1.0
+    for name, count in (("awake", awake), ("wake", wake)):
+        (tmp_path / name).mkdir()
+        write_counts(tmp_path / name / "count.txt", time, single_test, single_done, 0 * time, count)
+    for gap, second in zip(retrim.GAPS, seconds):
+        folder = tmp_path / retrim.gap_name(gap)
+        folder.mkdir()
+        test = (((time > 0.1e-6) & (time < 0.5e-6)) | (time > 0.6e-6)) * 1.2
+        first_done = (time > 0.4e-6) & (time < 0.5e-6)
+        second_done = time >= 1e-6
+        bits = [np.where(first_done, (140 >> bit) & 1, np.where(second_done, (second >> bit) & 1, 0)) * 1.0
+                for bit in range(10)]
+        write_table(folder / "count.txt", COUNT_NAMES,
+                    [time, 0 * time, 0 * time, test, (first_done | second_done) * 1.0, 0 * time] + bits)
+
+
+def test_retrim_worst_gap_in_both_orders(tmp_path):
+    retrim_folder(tmp_path, 130, 131, [130, 133, 129])
+    values = retrim.figures(str(tmp_path))
+    assert values["count_err"] == 3
+    assert values["wake_count_err"] == 1
+    assert values["first_count_200ns"] == 140
+    assert values["second_count_1000ns"] == 133
+
+
+def test_retrim_worst_gap_reversed(tmp_path):
+    retrim_folder(tmp_path, 130, 128, [127, 131, 130])
+    values = retrim.figures(str(tmp_path))
+    assert values["count_err"] == 3
+    assert values["wake_count_err"] == 2
+
+
+def test_retrim_missing_run_fails(tmp_path):
+    retrim_folder(tmp_path, 130, 131, [130, 131, 129])
+    (tmp_path / retrim.gap_name(retrim.GAPS[1]) / "count.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        retrim.figures(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Start-up and awake hints
+# ----------------------------------------------------------------------------
+
+def test_startup_errors_known_answer(tmp_path):
+    # ramped state 4 mV high in common mode and 2% high differentially
+    time = np.linspace(0, 31.2e-6, 3121)
+    woken = time > 21e-6
+    plus = np.where(woken, 1.05, 1.004 + 0.051)
+    minus = np.where(woken, 0.95, 1.004 - 0.051)
+    write_table(tmp_path / "startup.txt", ["time", "v(outp)", "v(outn)"], [time, plus, minus])
+    figures = measure.startup_figures(str(tmp_path))
+    assert figures["cm_err_mv"] == pytest.approx(4, rel=1e-6)
+    assert figures["diff_err_pct"] == pytest.approx(2, rel=1e-6)
+    assert figures["wake_cm_err_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_startup_without_response_fails(tmp_path):
+    time = np.linspace(0, 31.2e-6, 3121)
+    write_table(tmp_path / "startup.txt", ["time", "v(outp)", "v(outn)"], [time, 1 + 0 * time, 1 + 0 * time])
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
+
+
+def test_nodesets_from_node_file(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(".ic v(outp) = 1.02\n.ic v(xdut.xbq.xc2.bp0) = 0.0\n"
+                    ".ic v(xdut.xg1.xap.xm1.n#body) = 2.0\n.ic v(xdut.vbc) = 1.9\n")
+    assert awake.nodesets(str(path)) == [".nodeset v(outp)=1.020000", ".nodeset v(xdut.vbc)=1.900000"]
+
+
+def test_nodesets_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(".ic v(outp) = nan\n")
+    with pytest.raises(spicerun.RunError):
+        awake.nodesets(str(path))
+    path.write_text(".ic v(outp) 1.0\n")
+    with pytest.raises(spicerun.RunError):
+        awake.nodesets(str(path))
+    with pytest.raises(spicerun.RunError):
+        awake.nodesets(str(tmp_path / "absent.txt"))
+
+
+def test_control_split():
+    circuit, control = spicerun.split_control("title\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    assert circuit == "R1 a 0 1k\n"
+    assert control == ".control\nop\n.endc\n"
+    with pytest.raises(spicerun.RunError):
+        spicerun.split_control("title\nR1 a 0 1k\n.control\nop\n.end\n")
+
+
+def test_printed_figures_skip_other_lines():
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "vn_1mhz_nv = 30.5",
+             "v(outp) = 1.0", "out_1mhz_nv = 3.0e1"]
+    assert spicerun.printed_figures(lines) == [("vn_1mhz_nv", 30.5), ("out_1mhz_nv", 30.0)]
 
 
 # ----------------------------------------------------------------------------
@@ -304,21 +494,3 @@ def test_noise_garbled_raw_fails(tmp_path):
     (tmp_path / "noise_devices.raw").write_text("Title: noise\nNo. Variables: 3\nVariables:\n")
     with pytest.raises(measure.MeasureError):
         measure.noise_figures(str(tmp_path))
-
-
-def test_oscillation_figures_skip_rest_noise():
-    # noise crossings near t = 0, then 9.43 MHz at 150 mV; the counted
-    # frequency of 135 counts is 9.48 MHz
-    time = np.linspace(0, 5.2e-6, 52001)
-    output = np.where(time < 0.3e-6, 1e-6 * np.sin(2 * math.pi * 500e6 * time),
-                      0.15 * np.sin(2 * math.pi * 9.43e6 * (time - 0.3e-6)))
-    frequency, amplitude, counted = trim_search.oscillation_figures(time, output, 135)
-    assert frequency == pytest.approx(9.43e6, rel=1e-3)
-    assert amplitude == pytest.approx(0.15, rel=1e-2)
-    assert counted == pytest.approx(32 * 40e6 / 135)
-
-
-def test_oscillation_figures_need_periods():
-    time = np.linspace(0, 1e-6, 10001)
-    with pytest.raises(trim_search.TrimError):
-        trim_search.oscillation_figures(time, 0.1 * np.sin(2 * math.pi * 10e6 * time), 128)

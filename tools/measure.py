@@ -237,7 +237,7 @@ def thd_figures(folder):
             "out_peak_mv": 1e3 * amplitudes[0]}
 
 
-def wake_figures(folder, fall=0.2e-6):
+def wake_figures(folder, fall=1.0e-6):
     table = read_table(os.path.join(folder, "wake.txt"))
     time = column(table, "time")
     plus = column(table, "v(outp)")
@@ -254,6 +254,36 @@ def wake_figures(folder, fall=0.2e-6):
             / abs(final_difference),
             "final_cm_v": value_at(time, common, final),
             "final_diff_mv": 1e3 * final_difference}
+
+
+def startup_figures(folder, ramp=2e-6, wake=21e-6):
+    """Output after a supply ramp with PD low, against the same output after a wake.
+
+    The ramped state is read 16 us after the ramp ends, the woken state 10 us
+    after PD falls at wake. The 2 us readings after each are printed too.
+    """
+    table = read_table(os.path.join(folder, "startup.txt"))
+    time = column(table, "time")
+    plus = column(table, "v(outp)")
+    minus = column(table, "v(outn)")
+    common = (plus + minus) / 2
+    difference = plus - minus
+    ramped, woken = ramp + 16e-6, wake + 10e-6
+    reference = value_at(time, difference, woken)
+    if abs(reference) < 1e-3:
+        raise MeasureError("no differential response to the held input")
+
+    def errors(instant):
+        return (1e3 * abs(value_at(time, common, instant) - value_at(time, common, woken)),
+                100 * abs(value_at(time, difference, instant) - reference) / abs(reference))
+
+    cm_err, diff_err = errors(ramped)
+    early_cm, early_diff = errors(ramp + 2e-6)
+    wake_cm, wake_diff = errors(wake + 2e-6)
+    return {"cm_err_mv": cm_err, "diff_err_pct": diff_err,
+            "early_cm_err_mv": early_cm, "early_diff_err_pct": early_diff,
+            "wake_cm_err_mv": wake_cm, "wake_diff_err_pct": wake_diff,
+            "final_cm_v": value_at(time, common, woken)}
 
 
 def cmfb_figures(folder):
@@ -353,7 +383,8 @@ def noise_figures(folder):
     return figures
 
 
-BENCHES = {"func": func_figures, "noise": noise_figures, "trimrange": trimrange_figures, "thd": thd_figures, "wake": wake_figures, "cmfb": cmfb_figures}
+BENCHES = {"func": func_figures, "noise": noise_figures, "trimrange": trimrange_figures, "thd": thd_figures, "wake": wake_figures,
+           "startup": startup_figures, "cmfb": cmfb_figures}
 
 
 def main(arguments):
