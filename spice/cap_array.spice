@@ -4,16 +4,19 @@
 *
 * Each capacitor has its top plate (PLUS) on P or N and its bottom plate
 * switched to VSS by an hv NMOS. A per-side cell holds twice the differential
-* unit. Cell sides solve 1.5f*s^2 + 160a*s = C (area and the kit's 40 aF/um
-* fringe). A group of n equal cells of side s is one cap_cmim of the same area
-* and perimeter, w = s*(n + sqrt(n^2 - n)) and l = s*(n - sqrt(n^2 - n)), so
-* it tracks n drawn cells at every corner. The fixed part uses the same cell.
+* unit. Every drawn cell is its own cap_cmim instance, so the schematic lists
+* exactly the cells of the layout and each cell has its own mismatch draw.
+* Cell sides solve 1.5f*s^2 + 160a*s = C (area and the kit's 40 aF/um fringe).
 *
 * An off switch leaves its junctions and wiring in series with its cell, and
 * an on switch feeding an off one adds its channel too. The cells are enlarged
 * so that every on/off step is exactly its share of the law at typical, and
 * the summed off residue is taken from the fixed part. ku, kf0 and kf1 are
 * these residual capacitances per unit cell, fitted with cap_array_law.
+*
+* Bit 4 is 15 unit cells and one trim cell, and the fixed part is 36 equal
+* cells whose size follows the parameter fixed. Neither count depends on unit
+* or fixed, so both parameters can be changed without redrawing the array.
 *
 * Switches carry 8u per unit cell (scaled with unit), about 14 ohm for the
 * 16.3-unit segment at slow hot. Fractional cells use two series switches of
@@ -30,9 +33,9 @@
 * ----------------------------------------------------------------------------
 * Residues and cell values
 * ----------------------------------------------------------------------------
-.param ku     = 0.0340
-.param kf0    = 0.0180
-.param kf1    = 0.1000
+.param ku     = 0.0263
+.param kf0    = 0.0116
+.param kf1    = 0.0921
 .param cu     = {2*unit}
 .param cfr    = {0.456*cu}
 .param cus    = {(cu + sqrt(cu*cu + 4*cu*ku*cu))/2}
@@ -41,9 +44,8 @@
 .param gtgt   = {16.3*cu - 15*(cfs - cfr - rf0)}
 .param crg    = {16.3*ku*cu}
 .param cg     = {(gtgt + sqrt(gtgt*gtgt + 4*gtgt*crg))/2}
-.param n4     = {floor(cg/cus - 0.3)}
-.param ctr    = {cg - n4*cus}
-.param nfix   = {(fixed*cu - 15*(cus - cu) - 15*rf0 - (cg - gtgt))/cus}
+.param ctr    = {cg - 15*cus}
+.param cfx    = {(fixed*cu - 15*(cus - cu) - 15*rf0 - (cg - gtgt))/36}
 
 * ----------------------------------------------------------------------------
 * Cell geometry
@@ -53,22 +55,7 @@
 .param su     = {(sqrt(16*kp*kp + 4*ka*cus) - 4*kp)/(2*ka)}
 .param sx     = {(sqrt(16*kp*kp + 4*ka*cfs) - 4*kp)/(2*ka)}
 .param st     = {(sqrt(16*kp*kp + 4*ka*ctr) - 4*kp)/(2*ka)}
-.param wfix   = {su*(nfix + sqrt(nfix*nfix - nfix))}
-.param lfix   = {su*(nfix - sqrt(nfix*nfix - nfix))}
-.param w4     = {su*(n4 + sqrt(n4*n4 - n4))}
-.param l4     = {su*(n4 - sqrt(n4*n4 - n4))}
-.param wu2    = {su*3.414214}
-.param lu2    = {su*0.585786}
-.param wf2    = {sx*3.414214}
-.param lf2    = {sx*0.585786}
-.param wu4    = {su*7.464102}
-.param lu4    = {su*0.535898}
-.param wf4    = {sx*7.464102}
-.param lf4    = {sx*0.535898}
-.param wu8    = {su*15.483315}
-.param lu8    = {su*0.516685}
-.param wf8    = {sx*15.483315}
-.param lf8    = {sx*0.516685}
+.param sfx    = {(sqrt(16*kp*kp + 4*ka*cfx) - 4*kp)/(2*ka)}
 
 * ----------------------------------------------------------------------------
 * Switch widths
@@ -79,113 +66,221 @@
 * ----------------------------------------------------------------------------
 * P side
 * ----------------------------------------------------------------------------
-XCPFIX P VSS cap_cmim w={wfix} l={lfix}
+* fixed part
+XCPX1 P VSS cap_cmim w={sfx} l={sfx}
+XCPX2 P VSS cap_cmim w={sfx} l={sfx}
+XCPX3 P VSS cap_cmim w={sfx} l={sfx}
+XCPX4 P VSS cap_cmim w={sfx} l={sfx}
+XCPX5 P VSS cap_cmim w={sfx} l={sfx}
+XCPX6 P VSS cap_cmim w={sfx} l={sfx}
+XCPX7 P VSS cap_cmim w={sfx} l={sfx}
+XCPX8 P VSS cap_cmim w={sfx} l={sfx}
+XCPX9 P VSS cap_cmim w={sfx} l={sfx}
+XCPX10 P VSS cap_cmim w={sfx} l={sfx}
+XCPX11 P VSS cap_cmim w={sfx} l={sfx}
+XCPX12 P VSS cap_cmim w={sfx} l={sfx}
+XCPX13 P VSS cap_cmim w={sfx} l={sfx}
+XCPX14 P VSS cap_cmim w={sfx} l={sfx}
+XCPX15 P VSS cap_cmim w={sfx} l={sfx}
+XCPX16 P VSS cap_cmim w={sfx} l={sfx}
+XCPX17 P VSS cap_cmim w={sfx} l={sfx}
+XCPX18 P VSS cap_cmim w={sfx} l={sfx}
+XCPX19 P VSS cap_cmim w={sfx} l={sfx}
+XCPX20 P VSS cap_cmim w={sfx} l={sfx}
+XCPX21 P VSS cap_cmim w={sfx} l={sfx}
+XCPX22 P VSS cap_cmim w={sfx} l={sfx}
+XCPX23 P VSS cap_cmim w={sfx} l={sfx}
+XCPX24 P VSS cap_cmim w={sfx} l={sfx}
+XCPX25 P VSS cap_cmim w={sfx} l={sfx}
+XCPX26 P VSS cap_cmim w={sfx} l={sfx}
+XCPX27 P VSS cap_cmim w={sfx} l={sfx}
+XCPX28 P VSS cap_cmim w={sfx} l={sfx}
+XCPX29 P VSS cap_cmim w={sfx} l={sfx}
+XCPX30 P VSS cap_cmim w={sfx} l={sfx}
+XCPX31 P VSS cap_cmim w={sfx} l={sfx}
+XCPX32 P VSS cap_cmim w={sfx} l={sfx}
+XCPX33 P VSS cap_cmim w={sfx} l={sfx}
+XCPX34 P VSS cap_cmim w={sfx} l={sfx}
+XCPX35 P VSS cap_cmim w={sfx} l={sfx}
+XCPX36 P VSS cap_cmim w={sfx} l={sfx}
 
 * bit 0
-XCP0 P bp0 cap_cmim w={su} l={su}
+XCP0U1 P bp0 cap_cmim w={su} l={su}
 XMP0 bp0 T0 VSS VSS sg13_hv_nmos w={wsw} l=0.45u ng=2 as={wsw/2*0.68u} ad={wsw*0.19u} ps={2*(wsw/2*2+0.68u)} pd={wsw+0.76u}
-XCPF0 P fp0 cap_cmim w={sx} l={sx}
+XCP0F1 P fp0 cap_cmim w={sx} l={sx}
 XMPG0 fp0 T4 gp0 VSS sg13_hv_nmos w={wsf} l=0.45u ng=2 as={wsf/2*0.68u} ad={wsf*0.19u} ps={2*(wsf/2*2+0.68u)} pd={wsf+0.76u}
 XMPF0 gp0 T0 VSS VSS sg13_hv_nmos w={wsf} l=0.45u ng=2 as={wsf/2*0.68u} ad={wsf*0.19u} ps={2*(wsf/2*2+0.68u)} pd={wsf+0.76u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CP0 bp0 VSS 1f
-* wire estimate
-CPF0 fp0 VSS 1f
 
 * bit 1
-XCP1 P bp1 cap_cmim w={wu2} l={lu2}
+XCP1U1 P bp1 cap_cmim w={su} l={su}
+XCP1U2 P bp1 cap_cmim w={su} l={su}
 XMP1 bp1 T1 VSS VSS sg13_hv_nmos w={2*wsw} l=0.45u ng=2 as={2*wsw/2*0.68u} ad={2*wsw*0.19u} ps={2*(2*wsw/2*2+0.68u)} pd={2*wsw+0.76u}
-XCPF1 P fp1 cap_cmim w={wf2} l={lf2}
+XCP1F1 P fp1 cap_cmim w={sx} l={sx}
+XCP1F2 P fp1 cap_cmim w={sx} l={sx}
 XMPG1 fp1 T4 gp1 VSS sg13_hv_nmos w={2*wsf} l=0.45u ng=2 as={2*wsf/2*0.68u} ad={2*wsf*0.19u} ps={2*(2*wsf/2*2+0.68u)} pd={2*wsf+0.76u}
 XMPF1 gp1 T1 VSS VSS sg13_hv_nmos w={2*wsf} l=0.45u ng=2 as={2*wsf/2*0.68u} ad={2*wsf*0.19u} ps={2*(2*wsf/2*2+0.68u)} pd={2*wsf+0.76u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CP1 bp1 VSS 2f
-* wire estimate
-CPF1 fp1 VSS 2f
 
 * bit 2
-XCP2 P bp2 cap_cmim w={wu4} l={lu4}
+XCP2U1 P bp2 cap_cmim w={su} l={su}
+XCP2U2 P bp2 cap_cmim w={su} l={su}
+XCP2U3 P bp2 cap_cmim w={su} l={su}
+XCP2U4 P bp2 cap_cmim w={su} l={su}
 XMP2 bp2 T2 VSS VSS sg13_hv_nmos w={4*wsw} l=0.45u ng=4 as={4*wsw/4*1.06u} ad={4*wsw*0.19u} ps={2*(4*wsw/4*3+1.06u)} pd={4*wsw+1.52u}
-XCPF2 P fp2 cap_cmim w={wf4} l={lf4}
+XCP2F1 P fp2 cap_cmim w={sx} l={sx}
+XCP2F2 P fp2 cap_cmim w={sx} l={sx}
+XCP2F3 P fp2 cap_cmim w={sx} l={sx}
+XCP2F4 P fp2 cap_cmim w={sx} l={sx}
 XMPG2 fp2 T4 gp2 VSS sg13_hv_nmos w={4*wsf} l=0.45u ng=4 as={4*wsf/4*1.06u} ad={4*wsf*0.19u} ps={2*(4*wsf/4*3+1.06u)} pd={4*wsf+1.52u}
 XMPF2 gp2 T2 VSS VSS sg13_hv_nmos w={4*wsf} l=0.45u ng=4 as={4*wsf/4*1.06u} ad={4*wsf*0.19u} ps={2*(4*wsf/4*3+1.06u)} pd={4*wsf+1.52u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CP2 bp2 VSS 4f
-* wire estimate
-CPF2 fp2 VSS 4f
 
 * bit 3
-XCP3 P bp3 cap_cmim w={wu8} l={lu8}
+XCP3U1 P bp3 cap_cmim w={su} l={su}
+XCP3U2 P bp3 cap_cmim w={su} l={su}
+XCP3U3 P bp3 cap_cmim w={su} l={su}
+XCP3U4 P bp3 cap_cmim w={su} l={su}
+XCP3U5 P bp3 cap_cmim w={su} l={su}
+XCP3U6 P bp3 cap_cmim w={su} l={su}
+XCP3U7 P bp3 cap_cmim w={su} l={su}
+XCP3U8 P bp3 cap_cmim w={su} l={su}
 XMP3 bp3 T3 VSS VSS sg13_hv_nmos w={8*wsw} l=0.45u ng=8 as={8*wsw/8*1.82u} ad={8*wsw*0.19u} ps={2*(8*wsw/8*5+1.82u)} pd={8*wsw+3.04u}
-XCPF3 P fp3 cap_cmim w={wf8} l={lf8}
+XCP3F1 P fp3 cap_cmim w={sx} l={sx}
+XCP3F2 P fp3 cap_cmim w={sx} l={sx}
+XCP3F3 P fp3 cap_cmim w={sx} l={sx}
+XCP3F4 P fp3 cap_cmim w={sx} l={sx}
+XCP3F5 P fp3 cap_cmim w={sx} l={sx}
+XCP3F6 P fp3 cap_cmim w={sx} l={sx}
+XCP3F7 P fp3 cap_cmim w={sx} l={sx}
+XCP3F8 P fp3 cap_cmim w={sx} l={sx}
 XMPG3 fp3 T4 gp3 VSS sg13_hv_nmos w={8*wsf} l=0.45u ng=8 as={8*wsf/8*1.82u} ad={8*wsf*0.19u} ps={2*(8*wsf/8*5+1.82u)} pd={8*wsf+3.04u}
 XMPF3 gp3 T3 VSS VSS sg13_hv_nmos w={8*wsf} l=0.45u ng=8 as={8*wsf/8*1.82u} ad={8*wsf*0.19u} ps={2*(8*wsf/8*5+1.82u)} pd={8*wsf+3.04u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CP3 bp3 VSS 8f
-* wire estimate
-CPF3 fp3 VSS 8f
 
-* bit 4
-XCP4 P bp4 cap_cmim w={w4} l={l4}
-XCPT4 P bp4 cap_cmim w={st} l={st}
+* bit 4, fifteen units and a trim cell
+XCP4U1 P bp4 cap_cmim w={su} l={su}
+XCP4U2 P bp4 cap_cmim w={su} l={su}
+XCP4U3 P bp4 cap_cmim w={su} l={su}
+XCP4U4 P bp4 cap_cmim w={su} l={su}
+XCP4U5 P bp4 cap_cmim w={su} l={su}
+XCP4U6 P bp4 cap_cmim w={su} l={su}
+XCP4U7 P bp4 cap_cmim w={su} l={su}
+XCP4U8 P bp4 cap_cmim w={su} l={su}
+XCP4U9 P bp4 cap_cmim w={su} l={su}
+XCP4U10 P bp4 cap_cmim w={su} l={su}
+XCP4U11 P bp4 cap_cmim w={su} l={su}
+XCP4U12 P bp4 cap_cmim w={su} l={su}
+XCP4U13 P bp4 cap_cmim w={su} l={su}
+XCP4U14 P bp4 cap_cmim w={su} l={su}
+XCP4U15 P bp4 cap_cmim w={su} l={su}
+XCP4T P bp4 cap_cmim w={st} l={st}
 XMP4 bp4 T4 VSS VSS sg13_hv_nmos w={16.3*wsw} l=0.45u ng=16 as={16.3*wsw/16*3.34u} ad={16.3*wsw*0.19u} ps={2*(16.3*wsw/16*9+3.34u)} pd={16.3*wsw+6.08u}
-* wire estimate
-CP4 bp4 VSS 16f
 
 * ----------------------------------------------------------------------------
 * N side
 * ----------------------------------------------------------------------------
-XCNFIX N VSS cap_cmim w={wfix} l={lfix}
+* fixed part
+XCNX1 N VSS cap_cmim w={sfx} l={sfx}
+XCNX2 N VSS cap_cmim w={sfx} l={sfx}
+XCNX3 N VSS cap_cmim w={sfx} l={sfx}
+XCNX4 N VSS cap_cmim w={sfx} l={sfx}
+XCNX5 N VSS cap_cmim w={sfx} l={sfx}
+XCNX6 N VSS cap_cmim w={sfx} l={sfx}
+XCNX7 N VSS cap_cmim w={sfx} l={sfx}
+XCNX8 N VSS cap_cmim w={sfx} l={sfx}
+XCNX9 N VSS cap_cmim w={sfx} l={sfx}
+XCNX10 N VSS cap_cmim w={sfx} l={sfx}
+XCNX11 N VSS cap_cmim w={sfx} l={sfx}
+XCNX12 N VSS cap_cmim w={sfx} l={sfx}
+XCNX13 N VSS cap_cmim w={sfx} l={sfx}
+XCNX14 N VSS cap_cmim w={sfx} l={sfx}
+XCNX15 N VSS cap_cmim w={sfx} l={sfx}
+XCNX16 N VSS cap_cmim w={sfx} l={sfx}
+XCNX17 N VSS cap_cmim w={sfx} l={sfx}
+XCNX18 N VSS cap_cmim w={sfx} l={sfx}
+XCNX19 N VSS cap_cmim w={sfx} l={sfx}
+XCNX20 N VSS cap_cmim w={sfx} l={sfx}
+XCNX21 N VSS cap_cmim w={sfx} l={sfx}
+XCNX22 N VSS cap_cmim w={sfx} l={sfx}
+XCNX23 N VSS cap_cmim w={sfx} l={sfx}
+XCNX24 N VSS cap_cmim w={sfx} l={sfx}
+XCNX25 N VSS cap_cmim w={sfx} l={sfx}
+XCNX26 N VSS cap_cmim w={sfx} l={sfx}
+XCNX27 N VSS cap_cmim w={sfx} l={sfx}
+XCNX28 N VSS cap_cmim w={sfx} l={sfx}
+XCNX29 N VSS cap_cmim w={sfx} l={sfx}
+XCNX30 N VSS cap_cmim w={sfx} l={sfx}
+XCNX31 N VSS cap_cmim w={sfx} l={sfx}
+XCNX32 N VSS cap_cmim w={sfx} l={sfx}
+XCNX33 N VSS cap_cmim w={sfx} l={sfx}
+XCNX34 N VSS cap_cmim w={sfx} l={sfx}
+XCNX35 N VSS cap_cmim w={sfx} l={sfx}
+XCNX36 N VSS cap_cmim w={sfx} l={sfx}
 
 * bit 0
-XCN0 N bn0 cap_cmim w={su} l={su}
+XCN0U1 N bn0 cap_cmim w={su} l={su}
 XMN0 bn0 T0 VSS VSS sg13_hv_nmos w={wsw} l=0.45u ng=2 as={wsw/2*0.68u} ad={wsw*0.19u} ps={2*(wsw/2*2+0.68u)} pd={wsw+0.76u}
-XCNF0 N fn0 cap_cmim w={sx} l={sx}
+XCN0F1 N fn0 cap_cmim w={sx} l={sx}
 XMNG0 fn0 T4 gn0 VSS sg13_hv_nmos w={wsf} l=0.45u ng=2 as={wsf/2*0.68u} ad={wsf*0.19u} ps={2*(wsf/2*2+0.68u)} pd={wsf+0.76u}
 XMNF0 gn0 T0 VSS VSS sg13_hv_nmos w={wsf} l=0.45u ng=2 as={wsf/2*0.68u} ad={wsf*0.19u} ps={2*(wsf/2*2+0.68u)} pd={wsf+0.76u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CN0 bn0 VSS 1f
-* wire estimate
-CNF0 fn0 VSS 1f
 
 * bit 1
-XCN1 N bn1 cap_cmim w={wu2} l={lu2}
+XCN1U1 N bn1 cap_cmim w={su} l={su}
+XCN1U2 N bn1 cap_cmim w={su} l={su}
 XMN1 bn1 T1 VSS VSS sg13_hv_nmos w={2*wsw} l=0.45u ng=2 as={2*wsw/2*0.68u} ad={2*wsw*0.19u} ps={2*(2*wsw/2*2+0.68u)} pd={2*wsw+0.76u}
-XCNF1 N fn1 cap_cmim w={wf2} l={lf2}
+XCN1F1 N fn1 cap_cmim w={sx} l={sx}
+XCN1F2 N fn1 cap_cmim w={sx} l={sx}
 XMNG1 fn1 T4 gn1 VSS sg13_hv_nmos w={2*wsf} l=0.45u ng=2 as={2*wsf/2*0.68u} ad={2*wsf*0.19u} ps={2*(2*wsf/2*2+0.68u)} pd={2*wsf+0.76u}
 XMNF1 gn1 T1 VSS VSS sg13_hv_nmos w={2*wsf} l=0.45u ng=2 as={2*wsf/2*0.68u} ad={2*wsf*0.19u} ps={2*(2*wsf/2*2+0.68u)} pd={2*wsf+0.76u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CN1 bn1 VSS 2f
-* wire estimate
-CNF1 fn1 VSS 2f
 
 * bit 2
-XCN2 N bn2 cap_cmim w={wu4} l={lu4}
+XCN2U1 N bn2 cap_cmim w={su} l={su}
+XCN2U2 N bn2 cap_cmim w={su} l={su}
+XCN2U3 N bn2 cap_cmim w={su} l={su}
+XCN2U4 N bn2 cap_cmim w={su} l={su}
 XMN2 bn2 T2 VSS VSS sg13_hv_nmos w={4*wsw} l=0.45u ng=4 as={4*wsw/4*1.06u} ad={4*wsw*0.19u} ps={2*(4*wsw/4*3+1.06u)} pd={4*wsw+1.52u}
-XCNF2 N fn2 cap_cmim w={wf4} l={lf4}
+XCN2F1 N fn2 cap_cmim w={sx} l={sx}
+XCN2F2 N fn2 cap_cmim w={sx} l={sx}
+XCN2F3 N fn2 cap_cmim w={sx} l={sx}
+XCN2F4 N fn2 cap_cmim w={sx} l={sx}
 XMNG2 fn2 T4 gn2 VSS sg13_hv_nmos w={4*wsf} l=0.45u ng=4 as={4*wsf/4*1.06u} ad={4*wsf*0.19u} ps={2*(4*wsf/4*3+1.06u)} pd={4*wsf+1.52u}
 XMNF2 gn2 T2 VSS VSS sg13_hv_nmos w={4*wsf} l=0.45u ng=4 as={4*wsf/4*1.06u} ad={4*wsf*0.19u} ps={2*(4*wsf/4*3+1.06u)} pd={4*wsf+1.52u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CN2 bn2 VSS 4f
-* wire estimate
-CNF2 fn2 VSS 4f
 
 * bit 3
-XCN3 N bn3 cap_cmim w={wu8} l={lu8}
+XCN3U1 N bn3 cap_cmim w={su} l={su}
+XCN3U2 N bn3 cap_cmim w={su} l={su}
+XCN3U3 N bn3 cap_cmim w={su} l={su}
+XCN3U4 N bn3 cap_cmim w={su} l={su}
+XCN3U5 N bn3 cap_cmim w={su} l={su}
+XCN3U6 N bn3 cap_cmim w={su} l={su}
+XCN3U7 N bn3 cap_cmim w={su} l={su}
+XCN3U8 N bn3 cap_cmim w={su} l={su}
 XMN3 bn3 T3 VSS VSS sg13_hv_nmos w={8*wsw} l=0.45u ng=8 as={8*wsw/8*1.82u} ad={8*wsw*0.19u} ps={2*(8*wsw/8*5+1.82u)} pd={8*wsw+3.04u}
-XCNF3 N fn3 cap_cmim w={wf8} l={lf8}
+XCN3F1 N fn3 cap_cmim w={sx} l={sx}
+XCN3F2 N fn3 cap_cmim w={sx} l={sx}
+XCN3F3 N fn3 cap_cmim w={sx} l={sx}
+XCN3F4 N fn3 cap_cmim w={sx} l={sx}
+XCN3F5 N fn3 cap_cmim w={sx} l={sx}
+XCN3F6 N fn3 cap_cmim w={sx} l={sx}
+XCN3F7 N fn3 cap_cmim w={sx} l={sx}
+XCN3F8 N fn3 cap_cmim w={sx} l={sx}
 XMNG3 fn3 T4 gn3 VSS sg13_hv_nmos w={8*wsf} l=0.45u ng=8 as={8*wsf/8*1.82u} ad={8*wsf*0.19u} ps={2*(8*wsf/8*5+1.82u)} pd={8*wsf+3.04u}
 XMNF3 gn3 T3 VSS VSS sg13_hv_nmos w={8*wsf} l=0.45u ng=8 as={8*wsf/8*1.82u} ad={8*wsf*0.19u} ps={2*(8*wsf/8*5+1.82u)} pd={8*wsf+3.04u}
-* wire estimate, 1 fF per cell of bottom-plate route
-CN3 bn3 VSS 8f
-* wire estimate
-CNF3 fn3 VSS 8f
 
-* bit 4
-XCN4 N bn4 cap_cmim w={w4} l={l4}
-XCNT4 N bn4 cap_cmim w={st} l={st}
+* bit 4, fifteen units and a trim cell
+XCN4U1 N bn4 cap_cmim w={su} l={su}
+XCN4U2 N bn4 cap_cmim w={su} l={su}
+XCN4U3 N bn4 cap_cmim w={su} l={su}
+XCN4U4 N bn4 cap_cmim w={su} l={su}
+XCN4U5 N bn4 cap_cmim w={su} l={su}
+XCN4U6 N bn4 cap_cmim w={su} l={su}
+XCN4U7 N bn4 cap_cmim w={su} l={su}
+XCN4U8 N bn4 cap_cmim w={su} l={su}
+XCN4U9 N bn4 cap_cmim w={su} l={su}
+XCN4U10 N bn4 cap_cmim w={su} l={su}
+XCN4U11 N bn4 cap_cmim w={su} l={su}
+XCN4U12 N bn4 cap_cmim w={su} l={su}
+XCN4U13 N bn4 cap_cmim w={su} l={su}
+XCN4U14 N bn4 cap_cmim w={su} l={su}
+XCN4U15 N bn4 cap_cmim w={su} l={su}
+XCN4T N bn4 cap_cmim w={st} l={st}
 XMN4 bn4 T4 VSS VSS sg13_hv_nmos w={16.3*wsw} l=0.45u ng=16 as={16.3*wsw/16*3.34u} ad={16.3*wsw*0.19u} ps={2*(16.3*wsw/16*9+3.34u)} pd={16.3*wsw+6.08u}
-* wire estimate
-CN4 bn4 VSS 16f
 
 .ends cap_array

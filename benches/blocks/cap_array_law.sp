@@ -84,6 +84,29 @@ echo "ratio_31_0 = $&ratio"
 echo "step_max_pct = $&step_max"
 echo "step_min_pct = $&step_min"
 
+* error against the law, in units (72 fF and fixed = 35 are the defaults)
+let ideal = vector(32)
+let k = 0
+while k < 32
+  let n = k - 16*floor(k/16)
+  let b4 = floor(k/16)
+  let ideal[k] = 35 + n*(1 + 0.456*b4) + 16.3*b4
+  let k = k + 1
+end
+let err = cdiff/72e-15 - ideal
+let err_max = vecmax(abs(err))
+let err_c0 = err[0]
+let err_c1 = err[1] - err[0]
+let err_c16 = err[16] - err[0]
+let err_c17 = err[17] - err[16]
+let err_c15 = err[15] - err[0]
+echo "law_err_max_units = $&err_max"
+echo "law_err_code0_units = $&err_c0"
+echo "law_err_step1_units = $&err_c1"
+echo "law_err_step15_units = $&err_c15"
+echo "law_err_step16_units = $&err_c16"
+echo "law_err_step17_units = $&err_c17"
+
 * bit 4 segment alone, per side
 let cseg = 2*(cdiff[16] - cdiff[0])
 let gseg = gside[16] - gside[0]

@@ -1,0 +1,509 @@
+# ============================================================================
+# biquad.py    Layout of the biquad with its CMFBs and trim arrays
+# ============================================================================
+#
+# klayout -zz -t -r layout/biquad.py, with KLAYOUT_PATH at the kit's klayout
+# folder. Writes build/gds/biquad.gds. Coordinates are in um.
+#
+# Every block is built from rows. A row holds devices side by side, and each
+# device pin rises on Metal2 (Metal5 or TopMetal1 for a capacitor) to its net's
+# Metal3 track in the channel above the row. Nets that reach more than one row
+# of a block get a Metal4 trunk in the block's spine on its left, and nets that
+# leave the block get one in the column's spine. Bridges on Metal3 below the
+# columns join the two column spines.
+
+import math
+import os
+import re
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "biquad.gds")
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "activ": (1, 0),   "poly": (5, 0),    "cont": (6, 0),    "psd": (14, 0),
+    "nwell": (31, 0),  "tgo": (44, 0),    "m1": (8, 0),      "via1": (19, 0),
+    "m2": (10, 0),     "via2": (29, 0),   "m3": (30, 0),     "via3": (49, 0),
+    "m4": (50, 0),     "via4": (66, 0),   "m5": (67, 0),     "tv1": (125, 0),
+    "tm1": (126, 0),
+}
+LABEL = 25
+
+# ----------------------------------------------------------------------------
+# Track plan
+# ----------------------------------------------------------------------------
+PITCH = 0.5          # Metal3 tracks and Metal4 trunks
+TRACK = 0.24         # Metal3 track and Metal4 trunk width
+RISER = 0.2          # Metal2 riser width
+VIA = 0.19           # Via1 to Via4
+ROW_GAP = 2.0        # channel top to next row
+GAP_MOS = 1.2        # Activ to Activ in one well
+GAP_WELL = 3.4       # tie end to next tie across wells of different nets
+GAP_RES = 1.4        # resistor to resistor
+GAP_CAP = 3.0        # capacitor plate to plate
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(cell, child, x, y):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+pcells = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", parameters)
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name}; is KLAYOUT_PATH set?")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def boxes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(index[layer])).merged()
+    return sorted((box.to_dtype(layout.dbu) for box in (polygon.bbox() for polygon in region.each())), key=lambda box: (box.left, box.bottom))
+
+
+def um(value):
+    return f"{snap(value):g}u"
+
+
+class Part:
+    """A device ready to place: its cell, its extent for spacing, and its pins."""
+
+    def __init__(self, cell, extent, pins, well=None):
+        self.cell, self.extent, self.pins, self.well = cell, extent, pins, well
+
+
+wrappers = {}
+
+
+def wrapper(key):
+    if key not in wrappers:
+        wrappers[key] = layout.create_cell("dev_" + re.sub(r"\W+", "_", "_".join(map(str, key))).strip("_"))
+    return wrappers[key]
+
+
+def mos(kind, size, d, g, s, b=None):
+    """hv MOS of size (w, l[, fingers]) with a gate bar across its fingers and a Via1 pad on every strip."""
+    w, l, ng = (*size, 1)[:3]
+    name = {"n": "nmosHV", "p": "pmosHV"}[kind]
+    cell = wrapper((name, w, l, ng))
+    if cell.is_empty():
+        device = pcell(name, w=um(w), l=um(l), ng=str(ng))
+        place(cell, device, 0, 0)
+        finger = snap(w / ng)
+        gates = [box for box in boxes(device, "poly")]
+        strips = [box.center().x for box in boxes(device, "m1")]
+
+        # gate bar
+        rect(cell, "poly", gates[0].left, finger + 0.10, gates[-1].right, finger + 0.50)
+        centres = [box.center().x for box in gates]
+        for x in centres:
+            square(cell, "cont", x, finger + 0.32, 0.16)
+        reach = max(0.15, 0.225 - (centres[-1] - centres[0]) / 2)
+        rect(cell, "m1", centres[0] - reach, finger + 0.20, centres[-1] + reach, finger + 0.44)
+
+        # Via1 pads
+        for x in strips:
+            rect(cell, "m1", x - 0.13, finger - 0.32, x + 0.13, finger)
+            square(cell, "via1", x, finger - 0.175, VIA)
+        square(cell, "via1", centres[len(centres) // 2], finger + 0.32, VIA)
+    finger = snap(w / ng)
+    strips = [0.15 + i * (l + 0.38) for i in range(ng + 1)]
+    gate = 0.34 + l / 2 + (ng // 2) * (l + 0.38)
+    pins = [(x, finger - 0.175, s if i % 2 == 0 else d) for i, x in enumerate(strips)] + [(gate, finger + 0.32, g)]
+    return Part(cell, (0, 0, strips[-1] + 0.15, finger + 0.5), [(x, y, net, "m1") for x, y, net in pins],
+                well=b or {"n": "VSS", "p": "VDDA"}[kind])
+
+
+def resistor(kind, size, a, b):
+    """rppd or rhigh of size (w, l[, bends]); the lower pad of a straight one is carried out to the right for its riser."""
+    w, l, bends = (*size, 0)[:3]
+    device = pcell(kind, w=um(w), l=um(l), b=str(bends))
+    pads = boxes(device, "m1")
+    if bends % 2:
+        pins = [(pads[0].center().x, pads[0].center().y, a), (pads[-1].center().x, pads[-1].center().y, b)]
+        right = pads[-1].right
+    else:
+        low, high = sorted(pads, key=lambda box: box.bottom)
+        pins = [(low.right + 0.75, low.center().y, a), (high.left + 0.25, high.center().y, b)]
+        right = low.right + 1.0
+    cell = wrapper((kind, w, l, bends))
+    if cell.is_empty():
+        place(cell, device, 0, 0)
+        if not bends % 2:
+            rect(cell, "m1", low.right - 0.3, low.bottom, right, low.top)
+        for x, y, _ in pins:
+            square(cell, "via1", x, y, VIA)
+    top = max(box.top for box in pads)
+    return Part(cell, (0, -0.45, right, top), [(x, y, net, "m1") for x, y, net in pins])
+
+
+def mim(size, plus, minus):
+    """cap_cmim; the bottom plate rises on Metal5 from its right end, the top plate on TopMetal1 from its left."""
+    w, l = size
+    cell = pcell("cmim", w=um(w), l=um(l))
+    plate, top = boxes(cell, "m5")[0], boxes(cell, "tm1")[0]
+    pins = [(plate.right - 0.25, plate.top - 0.3, minus, "m5"), (top.left + 0.82, top.top - 0.6, plus, "tm1")]
+    return Part(cell, (plate.left, plate.bottom, plate.right, plate.top), pins)
+
+
+# ----------------------------------------------------------------------------
+# Risers, tracks and trunks
+# ----------------------------------------------------------------------------
+def stack(cell, x, y, top):
+    """Vias from the Metal3 track at (x, y) up to the layer named."""
+    if top == "m1":
+        square(cell, "via2", x, y, VIA)
+        return
+    square(cell, "via3", x, y, VIA)
+    square(cell, "m4", x, y, 0.4)
+    square(cell, "via4", x, y, VIA)
+    if top == "tm1":
+        square(cell, "m5", x, y, 0.64)
+        square(cell, "tv1", x, y, 0.42)
+
+
+def riser(cell, x, y, net, kind, track):
+    if kind == "m1":
+        rect(cell, "m2", x - RISER / 2, y - 0.145, x + RISER / 2, track + 0.145)
+    elif kind == "m5":
+        rect(cell, "m5", x - 0.2, min(y, track - 0.2), x + 0.2, track + 0.2)
+    else:
+        rect(cell, "tm1", x - 0.82, min(y, track - 0.63), x + 0.82, track + 0.63)
+    stack(cell, x, track, kind)
+
+
+class Block:
+    """Rows drawn into one cell, with the Metal3 tracks that each row leaves."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.tracks = []          # (net, y, x_low, x_high)
+        self.y = 0.0
+
+    def channel(self, pins, base):
+        order = []
+        for x, y, net, kind in sorted(pins):
+            if net not in order:
+                order.append(net)
+        levels = {net: base + PITCH / 2 + PITCH * k for k, net in enumerate(order)}
+        self.route(pins, levels)
+        return base + PITCH * len(order)
+
+    def route(self, pins, levels):
+        reach = {}
+        for x, y, net, kind in pins:
+            riser(self.cell, x, y, net, kind, levels[net])
+            low, high = reach.get(net, (x, x))
+            reach[net] = (min(low, x), max(high, x))
+        for net, (low, high) in reach.items():
+            self.tracks.append((net, levels[net], low, high))
+
+    # rows of devices
+    def mos_row(self, kind, groups):
+        """groups: [(well net, [parts])]; a tie runs under every group."""
+        cell, x, pins = self.cell, 0.0, []
+        tie_y, active_y = self.y, self.y + 1.7
+        row_low, row_high = None, None
+        top = 0.0
+        for well, parts in groups:
+            start = x
+            x += 0.9
+            for part in parts:
+                place(cell, part.cell, x, active_y)
+                pins += [(x + px, active_y + py, net, pk) for px, py, net, pk in part.pins]
+                top = max(top, part.extent[3])
+                x += part.extent[2] + GAP_MOS
+            end = x - GAP_MOS
+
+            # tie
+            rect(cell, "activ", start, tie_y, end, tie_y + 0.5)
+            rect(cell, "m1", start, tie_y + 0.07, end, tie_y + 0.43)
+            for cx in frange(start + 0.3, end - 0.2, 1.0):
+                square(cell, "cont", cx, tie_y + 0.25, 0.16)
+            square(cell, "via1", start + 0.3, tie_y + 0.25, VIA)
+            pins.append((start + 0.3, tie_y + 0.25, well, "m1"))
+            if kind == "p":
+                rect(cell, "nwell", start - 0.7, tie_y - 0.7, end + 0.7, active_y + top + 0.2)
+            else:
+                rect(cell, "psd", start - 0.1, tie_y - 0.1, end + 0.1, tie_y + 0.6)
+            row_low = start if row_low is None else row_low
+            row_high = end
+            x = end + GAP_WELL
+        rect(cell, "tgo", row_low - 0.75, tie_y - 0.75, row_high + 0.75, active_y + top + 0.25)
+        self.y = self.channel(pins, active_y + top + 1.0) + ROW_GAP
+
+    def part_row(self, parts, gap):
+        cell, x, pins, top = self.cell, 0.9, [], 0.0
+        for part in parts:
+            dx, dy = x - part.extent[0], self.y - part.extent[1]
+            place(cell, part.cell, dx, dy)
+            pins += [(dx + px, dy + py, net, pk) for px, py, net, pk in part.pins]
+            top = max(top, dy + part.extent[3])
+            x += part.extent[2] - part.extent[0] + gap
+        self.y = self.channel(pins, top + 1.0) + ROW_GAP
+
+
+def frange(start, stop, step):
+    values = []
+    while start <= stop + 1e-9:
+        values.append(start)
+        start += step
+    return values
+
+
+def spine(cell, tracks, nets, x_right):
+    """Metal4 trunks for nets, right to left from x_right; returns {net: x}."""
+    places = {}
+    for k, net in enumerate(nets):
+        x = x_right - PITCH * k
+        levels = [y for name, y, *_ in tracks if name == net]
+        low, high = min(levels) - 0.145, max(max(levels) + 0.145, min(levels) + 0.5)
+        rect(cell, "m4", x - TRACK / 2, low, x + TRACK / 2, high)
+        for y in levels:
+            square(cell, "via3", x, y, VIA)
+        places[net] = x
+    return places
+
+
+def finish(block):
+    """Local trunks and Metal3 tracks of a block. Returns the tracks that leave it."""
+    counts = {}
+    for net, *_ in block.tracks:
+        counts[net] = counts.get(net, 0) + 1
+    external = {net for net, *_ in block.tracks if not net.startswith(block.name + ".")}
+    local = [net for net in dict.fromkeys(net for net, *_ in block.tracks) if counts[net] > 1 and net not in external]
+    places = spine(block.cell, block.tracks, local, -1.0)
+    edge = -1.0 - PITCH * len(local) - 0.5
+    leaving = []
+    for net, y, low, high in block.tracks:
+        if net in external:
+            low = edge
+            leaving.append((net, y))
+        elif net in places:
+            low = places[net]
+        rect(block.cell, "m3", low - 0.3, y - TRACK / 2, high + 0.3, y + TRACK / 2)
+    return edge, leaving
+
+
+# ----------------------------------------------------------------------------
+# gm_cell side
+# ----------------------------------------------------------------------------
+# w, l and fingers as in gm_cell_side; MC, MR and the mirror pair are drawn
+# finger by finger so that they can interleave.
+SIDE = {
+    "rc":   (2, 10),        "mc":   (56, 0.5, 7),   "rr":   (2, 10),
+    "mr":   (56, 0.5, 7),   "mrc":  (40, 0.5, 4),   "cc":   (45.5, 45.5),
+    "rb":   (0.5, 80, 9),   "mpre": (20, 0.5, 2),   "mpd":  (10, 0.5, 1),
+    "men":  (1, 0.5, 1),    "moff": (1, 0.5, 1),    "m1":   (40, 0.5, 4),
+    "mn1":  (20, 2, 2),     "rd1":  (2, 23),        "mn2":  (20, 2, 2),
+    "rd2":  (2, 23),        "mnc":  (40, 0.5, 4),   "mf":   (0.6, 0.5, 1),
+    "mfb":  (2, 2, 1),      "mfs":  (2, 0.5, 1),    "mfz":  (1, 0.5, 1),
+    "mfr":  (2, 2, 1),      "mfrs": (2, 0.5, 1),
+}
+
+
+def fingers(kind, size, d, g, s, b=None):
+    w, l, ng = size
+    return [mos(kind, (w / ng, l), d, g, s, b) for _ in range(ng)]
+
+
+def interleave(*groups):
+    """Alternate the fingers of several devices: A B A B ..."""
+    merged = []
+    for k in range(max(map(len, groups))):
+        merged += [group[k] for group in groups if k < len(group)]
+    return merged
+
+
+def gm_cell_side(prefix, IN, CC, S, OUT, VBC, EN, ENB, PRE, PREB):
+    """Parts of one follower pair side: VDDA PMOS, follower, NMOS, resistors, capacitor."""
+    n = lambda name: f"{prefix}.{name}"
+    p = lambda key, d, g, s: mos("p", SIDE[key], d, g, s)
+    q = lambda key, d, g, s: mos("n", SIDE[key], d, g, s)
+    mc = fingers("p", SIDE["mc"], S, n("gc"), n("rc"))
+    mr = fingers("p", SIDE["mr"], n("cr"), n("gc"), n("rr"))
+    pmos = interleave(mc, mr) + [
+        p("mrc", OUT, "VCP", n("cr")),
+        p("mpre", n("gc"), PREB, VBC),
+        p("mpd", n("gc"), PRE, n("gc")),
+        p("men", n("gm"), ENB, VBC),
+        p("moff", n("gc"), EN, "VDDA"),
+        p("mfb", n("fb"), "VBP", "VDDA"),
+        p("mfs", n("gn"), ENB, n("fb")),
+        p("mfr", n("fr"), "VBP", "VDDA"),
+        p("mfrs", OUT, ENB, n("fr")),
+    ]
+    follower = fingers("p", SIDE["m1"], n("x"), IN, S, S)
+    mn1 = fingers("n", SIDE["mn1"], n("x"), n("gn"), n("dn1"))
+    mn2 = fingers("n", SIDE["mn2"], n("kn"), n("gn"), n("dn2"))
+    nmos = [mn1[0], mn2[0], mn2[1], mn1[1]] + [
+        q("mnc", OUT, "VCN", n("kn")),
+        q("mf", n("gn"), "VCN", n("x")),
+        q("mfz", n("gn"), ENB, "VSS"),
+    ]
+    res = [
+        resistor("rppd", SIDE["rc"], "VDDA", n("rc")),
+        resistor("rppd", SIDE["rr"], "VDDA", n("rr")),
+        resistor("rhigh", SIDE["rb"], n("gc"), n("gm")),
+        resistor("rppd", SIDE["rd1"], n("dn1"), "VSS"),
+        resistor("rppd", SIDE["rd2"], n("dn2"), "VSS"),
+    ]
+    caps = [mim(SIDE["cc"], CC, n("gc"))]
+    return pmos, follower, nmos, res, caps
+
+
+# ----------------------------------------------------------------------------
+# gm_cell
+# ----------------------------------------------------------------------------
+CELL = {
+    "inv_p":  (2, 0.5, 1),  "inv_n":  (1, 0.5, 1),
+    "nand_p": (2, 0.5, 1),  "nand_n": (2, 0.5, 1),
+    "rs":     (2, 24.5),    "cs":     (16, 16),
+    "mcp":    (4, 2, 1),    "msp":    (8, 2, 1),    "mspc":   (8, 0.5, 1),
+}
+
+
+def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, ENB, PRE, CCBP, CCBN, VCP, VCN, VBP):
+    n = lambda net: f"{name}.{net}"
+    size = lambda key: CELL[key]
+    block = Block(name)
+
+    # switch drive
+    logic_p, logic_n = [], []
+    for a, y in ((ENA, n("enab")), (ENB, n("enbb")), (n("preab"), n("prea")), (n("prebb"), n("preb"))):
+        logic_p.append(mos("p", size("inv_p"), y, a, VDDA))
+        logic_n.append(mos("n", size("inv_n"), y, a, VSS))
+    for a, b, y in ((PRE, ENA, n("preab")), (PRE, ENB, n("prebb"))):
+        logic_p += [mos("p", size("nand_p"), y, a, VDDA), mos("p", size("nand_p"), y, b, VDDA)]
+        logic_n += [mos("n", size("nand_n"), y, a, n(y.split(".")[-1] + "_mid")),
+                    mos("n", size("nand_n"), n(y.split(".")[-1] + "_mid"), b, VSS)]
+
+    # sides: pair A, then pair B with the opposite sign
+    sides = [
+        gm_cell_side(n("ap"), INAP, INAN, n("sap"), OUTP, VBC, ENA, n("enab"), n("prea"), n("preab")),
+        gm_cell_side(n("an"), INAN, INAP, n("san"), OUTN, VBC, ENA, n("enab"), n("prea"), n("preab")),
+        gm_cell_side(n("bp"), INBP, CCBN, n("sbp"), OUTN, VBC, ENB, n("enbb"), n("preb"), n("prebb")),
+        gm_cell_side(n("bn"), INBN, CCBP, n("sbn"), OUTP, VBC, ENB, n("enbb"), n("preb"), n("prebb")),
+    ]
+
+    # common-mode control
+    control_p = [
+        mos("p", size("msp"), n("sp"), VBP, VDDA), mos("p", size("mspc"), OUTP, VCP, n("sp")),
+        mos("p", size("mspc"), OUTN, VCP, n("sn")), mos("p", size("msp"), n("sn"), VBP, VDDA),
+    ]
+    control_n = [mos("n", size("mcp"), OUTP, CMC, VSS), mos("n", size("mcp"), OUTN, CMC, VSS)]
+
+    # PMOS row: each pair's halves mirror about its two follower wells
+    groups = []
+    for first, second, s1, s2 in ((sides[0], sides[1], n("sap"), n("san")), (sides[2], sides[3], n("sbp"), n("sbn"))):
+        groups += [(VDDA, first[0]), (s1, first[1]), (s2, second[1]), (VDDA, second[0][::-1])]
+    groups.append((VDDA, logic_p + control_p))
+    block.mos_row("p", groups)
+
+    # NMOS row
+    block.mos_row("n", [(VSS, sides[0][2] + sides[1][2][::-1] + sides[2][2] + sides[3][2][::-1] + logic_n + control_n)])
+
+    # resistors, R_S of each pair between its halves
+    rs = [resistor("rppd", size("rs"), n("sap"), n("san")), resistor("rppd", size("rs"), n("sbp"), n("sbn"))]
+    block.part_row(sides[0][3] + [rs[0]] + sides[1][3][::-1] + sides[2][3] + [rs[1]] + sides[3][3][::-1], GAP_RES)
+
+    # capacitors
+    cs = [mim(size("cs"), n("sap"), n("san")), mim(size("cs"), n("sbp"), n("sbn"))]
+    block.part_row(sides[0][4] + [cs[0]] + sides[1][4] + sides[2][4] + [cs[1]] + sides[3][4], GAP_CAP)
+    return block
+
+
+# ----------------------------------------------------------------------------
+# Assembly
+# ----------------------------------------------------------------------------
+def assemble(name, columns, ports):
+    """Blocks stacked in columns, each column with its spine of trunks on the left."""
+    top = layout.create_cell(name)
+    x, trunks, lowest = 0.0, [], {}
+    for blocks in columns:
+        finished = [(block, *finish(block)) for block in blocks]
+        nets = list(dict.fromkeys(net for _, _, leaving in finished for net, _ in leaving))
+        edge = x + PITCH * len(nets) + 1.0
+        tracks, y = [], 0.0
+        for block, block_edge, leaving in finished:
+            box = block.cell.dbbox()
+            dx, dy = edge - block_edge, y - box.bottom
+            place(top, block.cell, dx, dy)
+            for net, level in leaving:
+                tracks.append((net, level + dy, edge, edge))
+                rect(top, "m3", x + PITCH * (len(nets) - 1 - nets.index(net)) - 0.3, level + dy - TRACK / 2, edge + 0.3, level + dy + TRACK / 2)
+            y += box.height() + 6.0
+        places = spine(top, tracks, nets, x + PITCH * (len(nets) - 1))
+        trunks.append((places, tracks))
+        x = max(edge - block_edge + block.cell.dbbox().right for block, block_edge, _ in finished) + 3.0
+
+    # bridges between column spines, below the blocks
+    shared = [net for net in ports + sorted({net for places, _ in trunks for net in places}) if sum(net in places for places, _ in trunks) > 1]
+    shared = list(dict.fromkeys(shared))
+    for k, net in enumerate(shared):
+        level = -3.0 - PITCH * k
+        xs = [places[net] for places, _ in trunks if net in places]
+        rect(top, "m3", min(xs) - 0.3, level - TRACK / 2, max(xs) + 0.3, level + TRACK / 2)
+        for places, tracks in trunks:
+            if net in places:
+                high = max(y for name, y, *_ in tracks if name == net)
+                rect(top, "m4", places[net] - TRACK / 2, level - 0.145, places[net] + TRACK / 2, high)
+                square(top, "via3", places[net], level, VIA)
+
+    # port labels on the first trunk of each port
+    for port in ports:
+        for places, tracks in trunks:
+            if port in places:
+                level = min(y for name, y, *_ in tracks if name == port)
+                top.shapes(layout.layer(LAYERS["m4"][0], LABEL)).insert(pya.DText(port, places[port], level))
+                break
+        else:
+            raise RuntimeError(f"port {port} reaches no trunk")
+    return top
+
+
+def write(top):
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index() and not cell.is_library_cell() and cell.parent_cells() == 0 and cell.is_top():
+            pass
+    options = pya.SaveLayoutOptions()
+    options.select_all_cells()
+    top.write(GDS.replace("biquad.gds", f"{top.name}.gds")) if False else layout.write(GDS.replace("biquad.gds", f"{top.name}.gds"))
+
+
+GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN VCP VCN VBP".split()
+
+if __name__ == "__main__" or True:
+    target = globals().get("cell", "biquad")
+    if target == "gm_cell":
+        write(assemble("gm_cell", [[gm_cell("g", *GM_PORTS)]], GM_PORTS))
