@@ -8,7 +8,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending nodeset plots results clean
+.PHONY: setup response bench signoff check test rtl pending nodeset plots results gds layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -42,6 +42,18 @@ results:
 # hints for the awake operating point, after any change of the filter's nodes
 nodeset:
 	$(PYTHON) tools/make_nodeset.py
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	klayout -zz -t -r layout/biquad.py
+
+layout-plot: gds
+	klayout -zz -t -r layout/plot.py
 
 # ----------------------------------------------------------------------------
 # Tests

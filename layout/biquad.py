@@ -61,6 +61,7 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 
 def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -214,7 +215,7 @@ class Block:
         for x, y, net, kind in sorted(pins):
             if net not in order:
                 order.append(net)
-        levels = {net: base + PITCH / 2 + PITCH * k for k, net in enumerate(order)}
+        levels = {net: snap(base + PITCH / 2 + PITCH * k) for k, net in enumerate(order)}
         self.route(pins, levels)
         return base + PITCH * len(order)
 
@@ -270,6 +271,31 @@ class Block:
             top = max(top, dy + part.extent[3])
             x += part.extent[2] - part.extent[0] + gap
         self.y = self.channel(pins, top + 1.0) + ROW_GAP
+
+    def grid(self, rows, pitch):
+        """rows: [(row net, [(cell side, bottom net)])]. One TopMetal1 stripe joins the top
+        plates of a row and drops to the row net's track at its left end. Each bottom plate
+        drops to its own net's track, which runs under the row."""
+        cell = self.cell
+        for row_net, slots in rows:
+            centre = snap(self.y + pitch / 2)
+            others = [net for net in dict.fromkeys(net for _, net in slots) if net != row_net]
+            order = others[:len(others) // 2] + [row_net] + others[len(others) // 2:]
+            levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order)}
+            pins, half, right = [], pitch, 0.0
+            for column, (side, net) in enumerate(slots):
+                device = pcell("cmim", w=um(side), l=um(side))
+                x = 1.5 + column * pitch + (pitch - snap(side)) / 2
+                place(cell, device, x, centre - snap(side) / 2)
+                plate = boxes(device, "tm1")[0]
+                half = min(half, plate.height() / 2)
+                right = x + plate.right
+                pins.append((x + snap(side) / 2, levels[net], net, "m5"))
+            rect(cell, "tm1", -0.2, centre - half, right, centre + half)
+            pins.append((0.62, levels[row_net], row_net, "tm1"))
+            self.route(pins, levels)
+            self.y += pitch
+        self.y += ROW_GAP
 
 
 def frange(start, stop, step):
@@ -443,6 +469,192 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
 
 
 # ----------------------------------------------------------------------------
+# cmfb
+# ----------------------------------------------------------------------------
+# w, l and fingers as in cmfb; the input pair is split into halves, each in its
+# own well, and drawn common-centroid.
+CMFB = {
+    "invp":  (1, 0.5),      "invn":  (0.5, 0.5),    "rsense": (0.5, 139),
+    "cf":    (5.77, 5.77),  "mnb":   (1.5, 2),      "mpb":    (4, 4, 4),
+    "mt":    (8, 4, 8),     "half":  (2, 1),        "rdeg":   (0.5, 58),
+    "mb":    (1, 2),        "mn1":   (6.4, 4),      "mo":     (1, 4),
+    "moc":   (1, 2),        "md":    (0.8, 4),      "off":    (1, 0.5),
+    "clc":   (1, 0.5),      "clp":   (2, 0.5),
+}
+
+
+def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN):
+    n = lambda net: f"{name}.{net}"
+    size = lambda key: CMFB[key]
+    block = Block(name)
+    s1, s2, mo, vpb, enb = n("s1"), n("s2"), n("mo"), n("vpb"), n("enb")
+
+    block.mos_row("p", [
+        (VDDA, [mos("p", size("invp"), enb, EN, VDDA), mos("p", size("off"), vpb, EN, VDDA),
+                mos("p", size("mpb"), vpb, vpb, VDDA), mos("p", size("mt"), s1, vpb, VDDA),
+                mos("p", size("mt"), s2, vpb, VDDA), mos("p", size("mb"), CMC, VCM, s1),
+                mos("p", size("mo"), mo, vpb, VDDA)]),
+        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1, s1)]),
+        (s2, [mos("p", size("half"), CMC, VCM, s2, s2), mos("p", size("half"), CMC, VCM, s2, s2)]),
+        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1, s1)]),
+        (mo, [mos("p", size("moc"), CMC, CMC, mo, mo)]),
+    ])
+    block.mos_row("n", [(VSS, [
+        mos("n", size("invn"), enb, EN, VSS), mos("n", size("mnb"), vpb, VBN, VSS),
+        mos("n", size("mn1"), n("d1"), n("d1"), VSS), mos("n", size("mn1"), CMC, n("d1"), VSS),
+        mos("n", size("md"), CMC, CMC, VSS), mos("n", size("clc"), CMC, enb, VSS),
+        mos("n", size("clp"), OUTP, enb, VSS), mos("n", size("clp"), OUTN, enb, VSS)])])
+
+    # sense chains, P and N interleaved
+    chain_p = [OUTP, n("sp1"), n("sp2"), n("sp3"), n("sense")]
+    chain_n = [OUTN, n("sn1"), n("sn2"), n("sn3"), n("sense")]
+    parts = []
+    for k in range(4):
+        parts += [resistor("rhigh", size("rsense"), chain_p[k], chain_p[k + 1]),
+                  resistor("rhigh", size("rsense"), chain_n[k], chain_n[k + 1])]
+    parts.insert(4, resistor("rhigh", size("rdeg"), s1, s2))
+    block.part_row(parts, GAP_RES)
+    block.part_row([mim(size("cf"), OUTP, n("sense")), mim(size("cf"), OUTN, n("sense"))], GAP_CAP)
+    return block
+
+
+# ----------------------------------------------------------------------------
+# cap_array
+# ----------------------------------------------------------------------------
+# Cell values follow cap_array's law from its residues and the instance's unit
+# and fixed, both read from the schematics.
+FIXED_CELLS, BIT4_UNITS = 36, 15
+ARRAY_COLUMNS = 14
+ARRAY_ROWS = "PNNPPNNPPNNP"
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    match = re.fullmatch(r"([-+\d.e]+)([fpnum]?)", text.strip().lower())
+    return float(match[1]) * scale[match[2]]
+
+
+def array_instance(name):
+    text = open(os.path.join(ROOT, "spice", "biquad.spice")).read()
+    match = re.search(rf"^{name}\s.*\bcap_array\s+unit=(\S+)\s+fixed=(\S+)", text, re.M | re.I)
+    return spice_number(match[1]), spice_number(match[2])
+
+
+def array_sides(unit, fixed):
+    """Sides in um of the unit, fractional, trim and fixed cells."""
+    text = open(os.path.join(ROOT, "spice", "cap_array.spice")).read()
+    ku, kf0, kf1 = (spice_number(re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.M)[1]) for key in ("ku", "kf0", "kf1"))
+    cu = 2 * unit
+    cfr = 0.456 * cu
+    cus = (cu + math.sqrt(cu * cu + 4 * cu * ku * cu)) / 2
+    cfs = (cfr + math.sqrt(cfr * cfr + 4 * cfr * kf1 * cu)) / 2
+    rf0 = cfs * kf0 * cu / (cfs + kf0 * cu)
+    target = 16.3 * cu - 15 * (cfs - cfr - rf0)
+    crg = 16.3 * ku * cu
+    cg = (target + math.sqrt(target * target + 4 * target * crg)) / 2
+    ctr = cg - BIT4_UNITS * cus
+    cfx = (fixed * cu - 15 * (cus - cu) - 15 * rf0 - (cg - target)) / FIXED_CELLS
+    side = lambda c: (math.sqrt(16 * 40e-12 ** 2 + 4 * 1.5e-3 * c) - 4 * 40e-12) / (2 * 1.5e-3) * 1e6
+    return side(cus), side(cfs), side(ctr), side(cfx)
+
+
+def array_rows(P, N, unit_side, cells):
+    """Dummy ring around 12 rows of P and N cells; each bit spread over its side's rows from the centre out."""
+    columns = sorted(range(ARRAY_COLUMNS), key=lambda c: (abs(c - (ARRAY_COLUMNS - 1) / 2), c))
+    rows = [[None] * ARRAY_COLUMNS for _ in ARRAY_ROWS]
+    for letter, top in (("P", P), ("N", N)):
+        mine = sorted((k for k, r in enumerate(ARRAY_ROWS) if r == letter), key=lambda k: (abs(k - (len(ARRAY_ROWS) - 1) / 2), k))
+        fill = {k: 0 for k in mine}
+        turn = 0
+        for group in cells(letter.lower()):
+            for item in group:
+                row = mine[turn % len(mine)]
+                rows[row][columns[fill[row]]] = item
+                fill[row] += 1
+                turn += 1
+    plan = [(N, [(unit_side, N)] * (ARRAY_COLUMNS + 2))]
+    for k, letter in enumerate(ARRAY_ROWS):
+        top = P if letter == "P" else N
+        plan.append((top, [(unit_side, top)] + [slot or (unit_side, top) for slot in rows[k]] + [(unit_side, top)]))
+    plan.append((P, [(unit_side, P)] * (ARRAY_COLUMNS + 2)))
+    return plan
+
+
+def cap_array(name, unit, fixed, P, N, T, VSS):
+    n = lambda net: f"{name}.{net}"
+    su, sx, st, sf = array_sides(unit, fixed)
+    wsw = 8 * unit / 72e-15
+    wsf = 0.456 * wsw
+    block = Block(name)
+
+    # bottom-plate switches
+    switches = []
+    for side in "pn":
+        for k in range(4):
+            ng = (2, 2, 4, 8)[k]
+            b, f, g = n(f"b{side}{k}"), n(f"f{side}{k}"), n(f"g{side}{k}")
+            switches += [mos("n", (2 ** k * wsw, 0.45, ng), b, T[k], VSS),
+                         mos("n", (2 ** k * wsf, 0.45, ng), f, T[4], g),
+                         mos("n", (2 ** k * wsf, 0.45, ng), g, T[k], VSS)]
+        switches.append(mos("n", (16.3 * wsw, 0.45, 16), n(f"b{side}4"), T[4], VSS))
+    block.mos_row("n", [(VSS, switches)])
+
+    def cells(side):
+        groups = [[(su, n(f"b{side}4"))] * BIT4_UNITS + [(st, n(f"b{side}4"))]]
+        for k in (3, 2, 1, 0):
+            groups += [[(su, n(f"b{side}{k}"))] * 2 ** k, [(sx, n(f"f{side}{k}"))] * 2 ** k]
+        return groups + [[(sf, VSS)] * FIXED_CELLS]
+
+    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2))
+    return block
+
+
+# ----------------------------------------------------------------------------
+# Biquad switches and kick
+# ----------------------------------------------------------------------------
+SWITCH = {"swap": (2, 0.45), "pre": (4, 0.45), "kick": (3.65, 3.65)}
+
+
+def switches(name, VDDA, VSS, VBC, VBCT, VCM, TEST, TESTB, PREN, ARM, LPP, LPN, BPP, BPN, g4p, g4n, g4cp, g4cn, vbc4):
+    size = lambda key: SWITCH[key]
+    block = Block(name)
+    pairs = [  # (a, b, gate of N, gate of P)
+        (LPP, g4p, TESTB, TEST), (LPN, g4p, TEST, TESTB), (LPN, g4n, TESTB, TEST), (LPP, g4n, TEST, TESTB),
+        (LPP, g4cp, TESTB, TEST), (VCM, g4cp, TEST, TESTB), (LPN, g4cn, TESTB, TEST), (VCM, g4cn, TEST, TESTB),
+        (VBC, vbc4, TESTB, TEST), (VBCT, vbc4, TEST, TESTB),
+    ]
+    block.mos_row("p", [(VDDA, [mos("p", size("swap"), b, gp, a) for a, b, gn, gp in pairs])])
+    precharge = [mos("n", size("pre"), node, PREN, VCM) for node in (BPP, BPN, LPP, LPN)]
+    block.mos_row("n", [(VSS, [mos("n", size("swap"), b, gn, a) for a, b, gn, gp in pairs] + precharge)])
+    block.part_row([mim(size("kick"), BPP, ARM)], GAP_CAP)
+    return block
+
+
+# ----------------------------------------------------------------------------
+# Biquad
+# ----------------------------------------------------------------------------
+PORTS = ("VDDA VSS N1P N1N LPP LPN VCM VBC VBCT VCP VCN VBP VBN PDB TEST TESTB "
+         "PREG2 PREG3 PREG4 ENG2A ARM T0 T1 T2 T3 T4 PREN").split()
+
+
+def biquad():
+    T = ["T0", "T1", "T2", "T3", "T4"]
+    g2 = gm_cell("g2", "VDDA", "VSS", "N1P", "N1N", "LPP", "LPN", "BPP", "BPN", "cmc_bp", "VBC", "ENG2A", "PDB", "PREG2",
+                 "LPP", "LPN", "VCP", "VCN", "VBP")
+    g3 = gm_cell("g3", "VDDA", "VSS", "BPP", "BPN", "VCM", "VCM", "LPP", "LPN", "cmc_lp", "VBC", "PDB", "VSS", "PREG3",
+                 "VCM", "VCM", "VCP", "VCN", "VBP")
+    g4 = gm_cell("g4", "VDDA", "VSS", "VCM", "VCM", "g4p", "g4n", "LPP", "LPN", "cmc_lp", "vbc4", "VSS", "PDB", "PREG4",
+                 "g4cp", "g4cn", "VCP", "VCN", "VBP")
+    cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN")
+    cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN")
+    c2 = cap_array("c2", *array_instance("XC2"), "BPP", "BPN", T, "VSS")
+    c3 = cap_array("c3", *array_instance("XC3"), "LPP", "LPN", T, "VSS")
+    sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
+                  "g4p", "g4n", "g4cp", "g4cn", "vbc4")
+    return assemble("biquad", [[g2, g3, g4], [sw, cmbp, cmlp, c2, c3]], PORTS)
+
+
+# ----------------------------------------------------------------------------
 # Assembly
 # ----------------------------------------------------------------------------
 def assemble(name, columns, ports):
@@ -456,7 +668,7 @@ def assemble(name, columns, ports):
         tracks, y = [], 0.0
         for block, block_edge, leaving in finished:
             box = block.cell.dbbox()
-            dx, dy = edge - block_edge, y - box.bottom
+            dx, dy = snap(edge - block_edge), snap(y - box.bottom)
             place(top, block.cell, dx, dy)
             for net, level in leaving:
                 tracks.append((net, level + dy, edge, edge))
@@ -492,18 +704,21 @@ def assemble(name, columns, ports):
 
 
 def write(top):
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    for cell in list(layout.each_cell()):
-        if cell.cell_index() != top.cell_index() and not cell.is_library_cell() and cell.parent_cells() == 0 and cell.is_top():
-            pass
-    options = pya.SaveLayoutOptions()
-    options.select_all_cells()
-    top.write(GDS.replace("biquad.gds", f"{top.name}.gds")) if False else layout.write(GDS.replace("biquad.gds", f"{top.name}.gds"))
+    path = os.path.join(os.path.dirname(GDS), f"{top.name}.gds")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
 
 
 GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN VCP VCN VBP".split()
+CMFB_PORTS = "VDDA VSS OUTP OUTN VCM CMC EN VBN".split()
+ARRAY_PORTS = "P N T0 T1 T2 T3 T4 VSS".split()
 
-if __name__ == "__main__" or True:
-    target = globals().get("cell", "biquad")
-    if target == "gm_cell":
-        write(assemble("gm_cell", [[gm_cell("g", *GM_PORTS)]], GM_PORTS))
+target = globals().get("cell", "biquad")
+if target == "gm_cell":
+    write(assemble("gm_cell", [[gm_cell("g", *GM_PORTS)]], GM_PORTS))
+elif target == "cmfb":
+    write(assemble("cmfb", [[cmfb("m", *CMFB_PORTS)]], CMFB_PORTS))
+elif target == "cap_array":
+    write(assemble("cap_array", [[cap_array("a", 72e-15, 35, "P", "N", ARRAY_PORTS[2:7], "VSS")]], ARRAY_PORTS))
+else:
+    write(biquad())

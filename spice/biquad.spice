@@ -83,14 +83,4 @@ XPB2 BPN PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 XPL1 LPP PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPL2 LPN PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-CWB1 BPP VSS 30f
-CWB2 BPN VSS 30f
-CWL1 LPP VSS 40f
-CWL2 LPN VSS 40f
-CWG1 g4p VSS 10f
-CWG2 g4n VSS 10f
-
 .ends biquad

@@ -88,12 +88,4 @@ XCLC  CMC enb VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u 
 XCLP  OUTP enb VSS VSS  sg13_hv_nmos w=2u   l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XCLN  OUTN enb VSS VSS  sg13_hv_nmos w=2u   l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire estimate
-CWS   sense VSS 5f
-* wire estimate
-CWC   CMC   VSS 10f
-
 .ends cmfb
