@@ -36,7 +36,9 @@ LABEL = 25
 # ----------------------------------------------------------------------------
 # Track plan
 # ----------------------------------------------------------------------------
-PITCH = 0.5          # Metal3 tracks and Metal4 trunks
+PITCH = 0.5          # Metal3 tracks under a capacitor row
+SPACED = 1.0         # Metal3 tracks in a channel and block Metal4 trunks
+SPREAD = 1.5         # column Metal4 trunks
 TRACK = 0.24         # Metal3 track and Metal4 trunk width
 RISER = 0.2          # Metal2 riser width
 VIA = 0.19           # Via1 to Via4
@@ -97,8 +99,8 @@ def um(value):
 class Part:
     """A device ready to place: its cell, its extent for spacing, and its pins."""
 
-    def __init__(self, cell, extent, pins, well=None):
-        self.cell, self.extent, self.pins, self.well = cell, extent, pins, well
+    def __init__(self, cell, extent, pins):
+        self.cell, self.extent, self.pins = cell, extent, pins
 
 
 wrappers = {}
@@ -110,7 +112,7 @@ def wrapper(key):
     return wrappers[key]
 
 
-def mos(kind, size, d, g, s, b=None):
+def mos(kind, size, d, g, s):
     """hv MOS of size (w, l[, fingers]) with a gate bar across its fingers and a Via1 pad on every strip."""
     w, l, ng = (*size, 1)[:3]
     name = {"n": "nmosHV", "p": "pmosHV"}[kind]
@@ -119,7 +121,7 @@ def mos(kind, size, d, g, s, b=None):
         device = pcell(name, w=um(w), l=um(l), ng=str(ng))
         place(cell, device, 0, 0)
         finger = snap(w / ng)
-        gates = [box for box in boxes(device, "poly")]
+        gates = boxes(device, "poly")
         strips = [box.center().x for box in boxes(device, "m1")]
 
         # gate bar
@@ -139,8 +141,7 @@ def mos(kind, size, d, g, s, b=None):
     strips = [0.15 + i * (l + 0.38) for i in range(ng + 1)]
     gate = 0.34 + l / 2 + (ng // 2) * (l + 0.38)
     pins = [(x, finger - 0.175, s if i % 2 == 0 else d) for i, x in enumerate(strips)] + [(gate, finger + 0.32, g)]
-    return Part(cell, (0, 0, strips[-1] + 0.15, finger + 0.5), [(x, y, net, "m1") for x, y, net in pins],
-                well=b or {"n": "VSS", "p": "VDDA"}[kind])
+    return Part(cell, (0, 0, strips[-1] + 0.15, finger + 0.5), [(x, y, net, "m1") for x, y, net in pins])
 
 
 def resistor(kind, size, a, b):
@@ -215,9 +216,9 @@ class Block:
         for x, y, net, kind in sorted(pins):
             if net not in order:
                 order.append(net)
-        levels = {net: snap(base + PITCH / 2 + PITCH * k) for k, net in enumerate(order)}
+        levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
         self.route(pins, levels)
-        return base + PITCH * len(order)
+        return base + SPACED * len(order)
 
     def route(self, pins, levels):
         reach = {}
@@ -279,9 +280,11 @@ class Block:
         cell = self.cell
         for row_net, slots in rows:
             centre = snap(self.y + pitch / 2)
+            # The row net's track has two free tracks on either side, so the top plate
+            # couples little to the bottom-plate nets beside it.
             others = [net for net in dict.fromkeys(net for _, net in slots) if net != row_net]
-            order = others[:len(others) // 2] + [row_net] + others[len(others) // 2:]
-            levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order)}
+            order = others[:len(others) // 2] + [None, None, row_net, None, None] + others[len(others) // 2:]
+            levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net}
             pins, half, right = [], pitch, 0.0
             for column, (side, net) in enumerate(slots):
                 device = pcell("cmim", w=um(side), l=um(side))
@@ -291,6 +294,7 @@ class Block:
                 half = min(half, plate.height() / 2)
                 right = x + plate.right
                 pins.append((x + snap(side) / 2, levels[net], net, "m5"))
+            half = min(half, 0.9)
             rect(cell, "tm1", -0.2, centre - half, right, centre + half)
             pins.append((0.62, levels[row_net], row_net, "tm1"))
             self.route(pins, levels)
@@ -306,11 +310,11 @@ def frange(start, stop, step):
     return values
 
 
-def spine(cell, tracks, nets, x_right):
+def spine(cell, tracks, nets, x_right, pitch):
     """Metal4 trunks for nets, right to left from x_right; returns {net: x}."""
     places = {}
     for k, net in enumerate(nets):
-        x = x_right - PITCH * k
+        x = x_right - pitch * k
         levels = [y for name, y, *_ in tracks if name == net]
         low, high = min(levels) - 0.145, max(max(levels) + 0.145, min(levels) + 0.5)
         rect(cell, "m4", x - TRACK / 2, low, x + TRACK / 2, high)
@@ -327,8 +331,8 @@ def finish(block):
         counts[net] = counts.get(net, 0) + 1
     external = {net for net, *_ in block.tracks if not net.startswith(block.name + ".")}
     local = [net for net in dict.fromkeys(net for net, *_ in block.tracks) if counts[net] > 1 and net not in external]
-    places = spine(block.cell, block.tracks, local, -1.0)
-    edge = -1.0 - PITCH * len(local) - 0.5
+    places = spine(block.cell, block.tracks, local, -1.0, SPACED)
+    edge = -1.0 - SPACED * len(local) - 0.5
     leaving = []
     for net, y, low, high in block.tracks:
         if net in external:
@@ -357,9 +361,9 @@ SIDE = {
 }
 
 
-def fingers(kind, size, d, g, s, b=None):
+def fingers(kind, size, d, g, s):
     w, l, ng = size
-    return [mos(kind, (w / ng, l), d, g, s, b) for _ in range(ng)]
+    return [mos(kind, (w / ng, l), d, g, s) for _ in range(ng)]
 
 
 def interleave(*groups):
@@ -388,7 +392,7 @@ def gm_cell_side(prefix, IN, CC, S, OUT, VBC, EN, ENB, PRE, PREB):
         p("mfr", n("fr"), "VBP", "VDDA"),
         p("mfrs", OUT, ENB, n("fr")),
     ]
-    follower = fingers("p", SIDE["m1"], n("x"), IN, S, S)
+    follower = fingers("p", SIDE["m1"], n("x"), IN, S)
     mn1 = fingers("n", SIDE["mn1"], n("x"), n("gn"), n("dn1"))
     mn2 = fingers("n", SIDE["mn2"], n("kn"), n("gn"), n("dn2"))
     nmos = [mn1[0], mn2[0], mn2[1], mn1[1]] + [
@@ -494,10 +498,10 @@ def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN):
                 mos("p", size("mpb"), vpb, vpb, VDDA), mos("p", size("mt"), s1, vpb, VDDA),
                 mos("p", size("mt"), s2, vpb, VDDA), mos("p", size("mb"), CMC, VCM, s1),
                 mos("p", size("mo"), mo, vpb, VDDA)]),
-        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1, s1)]),
-        (s2, [mos("p", size("half"), CMC, VCM, s2, s2), mos("p", size("half"), CMC, VCM, s2, s2)]),
-        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1, s1)]),
-        (mo, [mos("p", size("moc"), CMC, CMC, mo, mo)]),
+        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1)]),
+        (s2, [mos("p", size("half"), CMC, VCM, s2), mos("p", size("half"), CMC, VCM, s2)]),
+        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1)]),
+        (mo, [mos("p", size("moc"), CMC, CMC, mo)]),
     ])
     block.mos_row("n", [(VSS, [
         mos("n", size("invn"), enb, EN, VSS), mos("n", size("mnb"), vpb, VBN, VSS),
@@ -664,7 +668,7 @@ def assemble(name, columns, ports):
     for blocks in columns:
         finished = [(block, *finish(block)) for block in blocks]
         nets = list(dict.fromkeys(net for _, _, leaving in finished for net, _ in leaving))
-        edge = x + PITCH * len(nets) + 1.0
+        edge = x + SPREAD * len(nets) + 1.0
         tracks, y = [], 0.0
         for block, block_edge, leaving in finished:
             box = block.cell.dbbox()
@@ -672,9 +676,9 @@ def assemble(name, columns, ports):
             place(top, block.cell, dx, dy)
             for net, level in leaving:
                 tracks.append((net, level + dy, edge, edge))
-                rect(top, "m3", x + PITCH * (len(nets) - 1 - nets.index(net)) - 0.3, level + dy - TRACK / 2, edge + 0.3, level + dy + TRACK / 2)
+                rect(top, "m3", x + SPREAD * (len(nets) - 1 - nets.index(net)) - 0.3, level + dy - TRACK / 2, edge + 0.3, level + dy + TRACK / 2)
             y += box.height() + 6.0
-        places = spine(top, tracks, nets, x + PITCH * (len(nets) - 1))
+        places = spine(top, tracks, nets, x + SPREAD * (len(nets) - 1), SPREAD)
         trunks.append((places, tracks))
         x = max(edge - block_edge + block.cell.dbbox().right for block, block_edge, _ in finished) + 3.0
 
