@@ -47,6 +47,7 @@ GAP_MOS = 1.2        # Activ to Activ in one well
 GAP_WELL = 3.4       # tie end to next tie across wells of different nets
 GAP_RES = 1.4        # resistor to resistor
 GAP_CAP = 3.0        # capacitor plate to plate
+STRIPE = 1.8         # TopMetal1 stripe over an array row, narrow against coupling
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -249,8 +250,8 @@ class Block:
             # tie
             rect(cell, "activ", start, tie_y, end, tie_y + 0.5)
             rect(cell, "m1", start, tie_y + 0.07, end, tie_y + 0.43)
-            for cx in frange(start + 0.3, end - 0.2, 1.0):
-                square(cell, "cont", cx, tie_y + 0.25, 0.16)
+            for k in range(int((end - start - 0.5) // 1.0) + 1):
+                square(cell, "cont", start + 0.3 + k, tie_y + 0.25, 0.16)
             square(cell, "via1", start + 0.3, tie_y + 0.25, VIA)
             pins.append((start + 0.3, tie_y + 0.25, well, "m1"))
             if kind == "p":
@@ -285,29 +286,18 @@ class Block:
             others = [net for net in dict.fromkeys(net for _, net in slots) if net != row_net]
             order = others[:len(others) // 2] + [None, None, row_net, None, None] + others[len(others) // 2:]
             levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net}
-            pins, half, right = [], pitch, 0.0
+            pins, right = [], 0.0
             for column, (side, net) in enumerate(slots):
                 device = pcell("cmim", w=um(side), l=um(side))
                 x = 1.5 + column * pitch + (pitch - snap(side)) / 2
                 place(cell, device, x, centre - snap(side) / 2)
-                plate = boxes(device, "tm1")[0]
-                half = min(half, plate.height() / 2)
-                right = x + plate.right
+                right = x + boxes(device, "tm1")[0].right
                 pins.append((x + snap(side) / 2, levels[net], net, "m5"))
-            half = min(half, 0.9)
-            rect(cell, "tm1", -0.2, centre - half, right, centre + half)
+            rect(cell, "tm1", -0.2, centre - STRIPE / 2, right, centre + STRIPE / 2)
             pins.append((0.62, levels[row_net], row_net, "tm1"))
             self.route(pins, levels)
             self.y += pitch
         self.y += ROW_GAP
-
-
-def frange(start, stop, step):
-    values = []
-    while start <= stop + 1e-9:
-        values.append(start)
-        start += step
-    return values
 
 
 def spine(cell, tracks, nets, x_right, pitch):
@@ -434,8 +424,7 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
         logic_n.append(mos("n", size("inv_n"), y, a, VSS))
     for a, b, y in ((PRE, ENA, n("preab")), (PRE, ENB, n("prebb"))):
         logic_p += [mos("p", size("nand_p"), y, a, VDDA), mos("p", size("nand_p"), y, b, VDDA)]
-        logic_n += [mos("n", size("nand_n"), y, a, n(y.split(".")[-1] + "_mid")),
-                    mos("n", size("nand_n"), n(y.split(".")[-1] + "_mid"), b, VSS)]
+        logic_n += [mos("n", size("nand_n"), y, a, y + "_mid"), mos("n", size("nand_n"), y + "_mid", b, VSS)]
 
     # sides: pair A, then pair B with the opposite sign
     sides = [
@@ -655,7 +644,7 @@ def biquad():
     c3 = cap_array("c3", *array_instance("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
-    return assemble("biquad", [[g2, g3, g4], [sw, cmbp, cmlp, c2, c3]], PORTS)
+    return assemble("biquad", [[g2, g3, g4], [sw, c2, cmbp, c3, cmlp]], PORTS)
 
 
 # ----------------------------------------------------------------------------
@@ -664,7 +653,7 @@ def biquad():
 def assemble(name, columns, ports):
     """Blocks stacked in columns, each column with its spine of trunks on the left."""
     top = layout.create_cell(name)
-    x, trunks, lowest = 0.0, [], {}
+    x, trunks = 0.0, []
     for blocks in columns:
         finished = [(block, *finish(block)) for block in blocks]
         nets = list(dict.fromkeys(net for _, _, leaving in finished for net, _ in leaving))
@@ -717,6 +706,7 @@ GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN
 CMFB_PORTS = "VDDA VSS OUTP OUTN VCM CMC EN VBN".split()
 ARRAY_PORTS = "P N T0 T1 T2 T3 T4 VSS".split()
 
+# One block alone, for its own LVS: klayout ... -rd cell=gm_cell (or cmfb, cap_array)
 target = globals().get("cell", "biquad")
 if target == "gm_cell":
     write(assemble("gm_cell", [[gm_cell("g", *GM_PORTS)]], GM_PORTS))
