@@ -8,7 +8,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending crossings plots results clean
+.PHONY: setup response bench signoff check test rtl pending crossings plots results gds layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -42,6 +42,19 @@ results:
 # every block bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	klayout -zz -t -r layout/biquad.py
+
+layout-plot: gds
+	klayout -zz -t -r layout/plot.py
 
 # ----------------------------------------------------------------------------
 # Tests
