@@ -431,9 +431,11 @@ def test_startup_without_response_fails(tmp_path):
 
 def test_nodesets_from_node_file(tmp_path):
     path = tmp_path / "nodes.txt"
-    path.write_text(".ic v(outp) = 1.02\n.ic v(xdut.xbq.xc2.bp0) = 0.0\n"
+    path.write_text(".ic v(outp) = 1.02\n.ic v(xdut.xbq.xc2.bp0) = 0.0\n.ic v(xdut.xbq.xc3_bn4) = 0.0\n"
+                    ".ic v(xdut.t4b) = 3.3\n.ic v(xdut.xlt2.x) = 0.0\n.ic v(xdut.xbq.xcmlp_xc3x) = 1.0\n"
                     ".ic v(xdut.xg1.xap.xm1.n#body) = 2.0\n.ic v(xdut.vbc) = 1.9\n")
-    assert awake.nodesets(str(path)) == [".nodeset v(outp)=1.020000", ".nodeset v(xdut.vbc)=1.900000"]
+    assert awake.nodesets(str(path)) == [".nodeset v(outp)=1.020000", ".nodeset v(xdut.xbq.xcmlp_xc3x)=1.000000",
+                                         ".nodeset v(xdut.vbc)=1.900000"]
 
 
 def test_nodesets_garbled_or_missing_fail(tmp_path):
@@ -458,8 +460,9 @@ def test_control_split():
 
 def test_printed_figures_skip_other_lines():
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "vn_1mhz_nv = 30.5",
-             "v(outp) = 1.0", "out_1mhz_nv = 3.0e1"]
-    assert spicerun.printed_figures(lines) == [("vn_1mhz_nv", 30.5), ("out_1mhz_nv", 30.0)]
+             "v(outp) = 1.0", "out_1mhz_nv = 3.0e1", "delay_rise          =  5.12e-10 targ=  2.3e-07 trig=  2.2e-07",
+             "gain = nan"]
+    assert spicerun.printed_figures(lines) == [("vn_1mhz_nv", 30.5), ("out_1mhz_nv", 30.0), ("delay_rise", 5.12e-10)]
 
 
 # ----------------------------------------------------------------------------

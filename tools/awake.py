@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -17,7 +18,8 @@ STARTUP_STOP = "11u"
 
 # Nodes that follow the trim word or sit inside a device take no hint, so
 # a deck that sweeps the word starts each code from the core's own state.
-UNHINTED = ("#", ".xc1.", ".xc2.", ".xc3.", ".xlt", ".trim", ".t0", ".t1", ".t2", ".t3", ".t4")
+# The extracted biquad is flat, so its array nodes read xc2_bp0.
+TRIM_PARTS = re.compile(r"^(xc[123]|xlt.*|trim[0-4]|t[0-4]b?)$")
 
 HINTS = "startup_nodeset.sp"
 
@@ -55,7 +57,7 @@ def nodesets(path):
                 raise RunError(f"{path}:{number}: {fields[3]} is not a number") from None
             if value != value or abs(value) > 10:
                 raise RunError(f"{path}:{number}: {name} ended at {value} V")
-            if any(part in "." + name for part in UNHINTED):
+            if "#" in name or any(TRIM_PARTS.match(part) for part in re.split(r"[._]", name)):
                 continue
             hints.append(f".nodeset v({name})={value:.6f}")
     if not hints:
