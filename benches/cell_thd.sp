@@ -14,7 +14,7 @@ IREF  0    iref 10u
 VPD   pd   0    0
 VTEST test 0    0
 VBPRE bpre 0    0
-XB    vdda 0 iref pd test bpre vbn vbp vcm vbc vbct vcp vcn bias
+XB    vdda 0 iref pd test bpre vbn vbp vcm vbc vbct vcp vcn 0 bias
 
 * CMFB stand-in, the outputs are held at 1.0 V
 ICMC  0    cmc  10u
@@ -33,7 +33,7 @@ VENA  ena  0    {vdd}
 VENB  enb  0    0
 VPRE  pre  0    0
 
-XDUT vdda 0 inap inan vcm vcm outp outn cmc vbc ena enb pre vcm vcm vcp vcn vbp gm_cell
+XDUT vdda 0 inap inan vcm vcm outp outn cmc vbc ena enb pre vcm vcm vcp vcn vbp 0 gm_cell
 
 .control
 set num_threads=1

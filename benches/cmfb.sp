@@ -28,9 +28,9 @@ VREST rest 0 1.0
 * N1 loop: G1 with C1
 * ----------------------------------------------------------------------------
 IREF1 vdda iref1 10u
-XB1 vdda 0 iref1 off off off vbn1 vbp1 vcm1 vbc1 vbct1 vcp1 vcn1 bias
+XB1 vdda 0 iref1 off off off vbn1 vbp1 vcm1 vbc1 vbct1 vcp1 vcn1 off bias
 VINP1 inp1 0 0.6
-XG1 vdda 0 inp1 inp1 n1p n1n n1p n1n y1 vbc1 pdb pdb off n1p n1n vcp1 vcn1 vbp1 gm_cell
+XG1 vdda 0 inp1 inp1 n1p n1n n1p n1n y1 vbc1 pdb pdb off n1p n1n vcp1 vcn1 vbp1 off gm_cell
 XCM1 vdda 0 n1p n1n vcm1 x1 pdb vbn1 cmfb
 XC1 n1p n1n t0 t1 t2 t3 t4 0 cap_array unit=72f fixed=35
 CW1P n1p 0 80f
@@ -42,8 +42,8 @@ IINJ1 0 x1 dc 0 ac {iinj}
 * BP loop: G2 with C2 and the kick capacitor
 * ----------------------------------------------------------------------------
 IREF2 vdda iref2 10u
-XB2 vdda 0 iref2 off off off vbn2 vbp2 vcm2 vbc2 vbct2 vcp2 vcn2 bias
-XG2 vdda 0 rest rest rest rest bpp bpn y2 vbc2 pdb pdb off rest rest vcp2 vcn2 vbp2 gm_cell
+XB2 vdda 0 iref2 off off off vbn2 vbp2 vcm2 vbc2 vbct2 vcp2 vcn2 off bias
+XG2 vdda 0 rest rest rest rest bpp bpn y2 vbc2 pdb pdb off rest rest vcp2 vcn2 vbp2 off gm_cell
 XCM2 vdda 0 bpp bpn vcm2 x2 pdb vbn2 cmfb
 XC2 bpp bpn t0 t1 t2 t3 t4 0 cap_array unit=64f fixed=35
 XCK bpp off cap_cmim w=3.65u l=3.65u
@@ -56,9 +56,9 @@ IINJ2 0 x2 dc 0 ac {iinj}
 * LP loop: G3 and G4 with C3, the comparator and the output load
 * ----------------------------------------------------------------------------
 IREF3 vdda iref3 10u
-XB3 vdda 0 iref3 off off off vbn3 vbp3 vcm3 vbc3 vbct3 vcp3 vcn3 bias
-XG3 vdda 0 rest rest vcm3 vcm3 lpp lpn y3 vbc3 pdb off off vcm3 vcm3 vcp3 vcn3 vbp3 gm_cell
-XG4 vdda 0 vcm3 vcm3 lpp lpn lpp lpn y3 vbc3 off pdb off lpp lpn vcp3 vcn3 vbp3 gm_cell
+XB3 vdda 0 iref3 off off off vbn3 vbp3 vcm3 vbc3 vbct3 vcp3 vcn3 off bias
+XG3 vdda 0 rest rest vcm3 vcm3 lpp lpn y3 vbc3 pdb off off vcm3 vcm3 vcp3 vcn3 vbp3 off gm_cell
+XG4 vdda 0 vcm3 vcm3 lpp lpn lpp lpn y3 vbc3 off pdb off lpp lpn vcp3 vcn3 vbp3 off gm_cell
 XCM3 vdda 0 lpp lpn vcm3 x3 pdb vbn3 cmfb
 XC3 lpp lpn t0 t1 t2 t3 t4 0 cap_array unit=80f fixed=28
 XCMP vdda vddd 0 lpp lpn off comp vbn3 comparator

@@ -5,7 +5,7 @@
 * Diffusion rule for every MOS: as = ad = 0.34u x W, ps = pd = 2 (W + ng x 0.34u),
 * with W the total width.
 
-.subckt bias VDDA VSS IREF PD TEST PRE VBN VBP VCM VBC VBCT VCP VCN
+.subckt bias VDDA VSS IREF PD TEST PRE VBN VBP VCM VBC VBCT VCP VCN PRE4
 
 * ----------------------------------------------------------------------------
 * Control
@@ -13,16 +13,44 @@
 * minimum logic, 2:1 for the weaker PMOS
 XMIP1  pdb  PD   VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN1  pdb  PD   VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIP2  preb PRE  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMIN2  preb PRE  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* buffer enable, PRE or PRE4
+XMIP2  nb   PRE  VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIP6  bq0  PRE4 nb   VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIN2  bq0  PRE  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN6  bq0  PRE4 VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIK6  nb   PRE  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* release delay, about 10 ns
+* The buffer holds VBC for a while after every cell's precharge switch has
+* opened, so the charge that the switches throw onto VBC as they open is
+* taken out before the gates' own R_B paths see it.
+XMIP11 bq1  bq0  VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN11 bq1  bq0  VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 140 fF
+XCQ1   bq1  VSS  cap_cmim w=9.5u l=9.5u
+XMIP12 bufb bq1  VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN12 bufb bq1  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIP7  buf  bufb VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN7  buf  bufb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * test enable, TEST and not PD
 XMIP3  tenb TEST VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIP4  tenb pdb  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN3  tenb TEST tn   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN4  tn   pdb  VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIK4  tn   pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIP5  ten  tenb VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN5  ten  tenb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* test precharge, PRE and test enable
+XMIP8  pteb PRE  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIP9  pteb ten  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN8  pteb PRE  tp   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN9  tp   ten  VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIK9  tp   ten  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIP10 pte  pteb VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN10 pte  pteb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Reference input
@@ -74,17 +102,20 @@ XMBC   VBC  VBC  rb7  VDDA sg13_hv_pmos w=8.6u l=0.5u ng=1 as=2.924p ad=2.924p p
 XMN2   VBC  VBN  VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPU2  VBC  pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* precharge buffer, 15 more units at 150 uA while PRE is high
+* precharge buffer, 15 more units at 150 uA while PRE or PRE4 is high
 * The units run at the reference current density, so VBC moves by under 2 mV
 * when PRE falls and the coupled gates keep the value they were given.
 * 7/15 of R_C, 0.62 kohm
 XRBX   VDDA rbx  VSS  rppd w=2u l=4.52u b=0
 XMBX   bx   VBC  rbx  VDDA sg13_hv_pmos w=129u l=0.5u ng=15 as=43.86p ad=43.86p ps=268.2u pd=268.2u
 * switches sized for tens of mV at 150 uA
-XMBXS  VBC  preb bx   VDDA sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMBXS  VBC  bufb bx   VDDA sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * 15 copies of the VBN device
 XMN3   nx   VBN  VSS  VSS  sg13_hv_nmos w=60u l=2u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
-XMN3S  VBC  PRE  nx   VSS  sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMN3S  VBC  buf  nx   VSS  sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* keepers for the switched nodes while the buffer is off
+XMBXK  bx   buf  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3K  nx   bufb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Test-mode gate bias
@@ -96,6 +127,21 @@ XMN4S  VBCT ten  nt   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 * half the VBN device, 5 uA
 XMN4   nt   VBN  VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPU3  VBCT ten  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN4K  nt   tenb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* precharge sink, 4 more units at 20 uA while PRE is high in test mode
+* A wake straight into test mode must bring G4's coupled gates (about 7 pF)
+* down from VDDA before ARM, which the 5 uA unit alone takes 1.4 us to do.
+* The units run at the density of XMBT, so VBCT holds when PRE falls.
+* R_C/4
+XRBTX  VDDA rbtx VSS  rppd w=2u l=2.3u b=0
+XMBTX  btx  VBCT rbtx VDDA sg13_hv_pmos w=224u l=0.5u ng=28 as=76.16p ad=76.16p ps=467.04u pd=467.04u
+XMBTS  VBCT pteb btx  VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* four copies of XMN4
+XMN4X  ntx  VBN  VSS  VSS  sg13_hv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XMN4XS VBCT pte  ntx  VSS  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBTK  btx  pte  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN4XK ntx  pteb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Cascode gates
@@ -107,6 +153,8 @@ XMP3   VCP  VBP  VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 * long device for 1.05 V at 5 uA
 XMNP   VCP  VCP  rcp  VSS  sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN5S  rcp  pdb  VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* keeper on VDDA, so the diode above carries nothing in power-down
+XMN5K  rcp  pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPU4  VCP  pdb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VCN is a replica of the mirror cascode at its current density on 0.65 V, so

@@ -7,14 +7,14 @@
 * the loaded node, so the test-mode frequency does not depend on the load.
 
 .subckt biquad VDDA VSS N1P N1N LPP LPN VCM VBC VBCT VCP VCN VBP VBN
-+ PDB TEST TESTB PREG2 PREG3 PREG4 ENG2A ARM T0 T1 T2 T3 T4 PREN
++ PDB TEST TESTB PREG2A PREG3 PREG4 ENG2A ARM T0 T1 T2 T3 T4 PREN
 
 * ----------------------------------------------------------------------------
 * Transconductors
 * ----------------------------------------------------------------------------
-XG2 VDDA VSS N1P N1N LPP LPN BPP BPN cmc_bp VBC ENG2A PDB PREG2 LPP LPN VCP VCN VBP gm_cell
-XG3 VDDA VSS BPP BPN VCM VCM LPP LPN cmc_lp VBC PDB VSS PREG3 VCM VCM VCP VCN VBP gm_cell
-XG4 VDDA VSS VCM VCM g4p g4n LPP LPN cmc_lp vbc4 VSS PDB PREG4 g4cp g4cn VCP VCN VBP gm_cell
+XG2 VDDA VSS N1P N1N LPP LPN BPP BPN cmc_bp VBC ENG2A PDB PREG3 LPP LPN VCP VCN VBP PREG2A gm_cell
+XG3 VDDA VSS BPP BPN VCM VCM LPP LPN cmc_lp VBC PDB VSS PREG3 VCM VCM VCP VCN VBP VSS gm_cell
+XG4 VDDA VSS VCM VCM g4p g4n LPP LPN cmc_lp vbc4 VSS PDB PREG4 g4cp g4cn VCP VCN VBP VSS gm_cell
 
 * ----------------------------------------------------------------------------
 * Common-mode loops

@@ -87,6 +87,11 @@ XCLC  CMC enb VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u 
 * node clamps, 2u to discharge 7.6 pF well inside a microsecond
 XCLP  OUTP enb VSS VSS  sg13_hv_nmos w=2u   l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XCLN  OUTN enb VSS VSS  sg13_hv_nmos w=2u   l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+* keepers for the pair's sources (s2 through R_DEG), its load and the output
+* diode's source, which the off tails leave floating
+XKS1  s1  enb VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XKD1  d1  enb VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XKMO  mo  enb VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Wire loads

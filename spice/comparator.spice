@@ -24,6 +24,7 @@ XMB2  pb   EN   nref VSS  sg13_hv_nmos w=2u    l=0.45u ng=1 as=0.68p  ad=0.68p  
 XMB3  pb   pb   VDDA VDDA sg13_hv_pmos w=4u    l=2u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 * holds the tail off when disabled
 XMB4  pb   EN   VDDA VDDA sg13_hv_pmos w=1u    l=0.4u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XKNR  nref enb  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Input stage with positive-feedback load
@@ -45,6 +46,13 @@ XM4   xb   xb   VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.34p  ad=0.34p  
 XM5   xa   xb   VSS  VSS  sg13_hv_nmos w=1.15u l=0.45u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u
 XM6   xb   xa   VSS  VSS  sg13_hv_nmos w=1.15u l=0.45u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u
 
+* off-state keepers
+* The tail is held at VSS rather than VDDA, so the pair stays off with its
+* gates on LP.
+XKT   tail enb  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XKA   xa   enb  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XKB   xb   enb  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
@@ -54,6 +62,7 @@ XM8   z    xb   VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.34p  ad=0.34p  
 * PMOS mirror, short for speed
 XM9   ym   ym   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM10  z    ym   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XKY   ym   EN   VDDA VDDA sg13_hv_pmos w=1u    l=0.4u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * Hold z low when disabled, so the gates below draw nothing.
 XMZ   z    enb  VSS  VSS  sg13_hv_nmos w=0.5u  l=0.45u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -70,6 +79,7 @@ XMP12 wn   zb   VDDA VDDA sg13_hv_pmos w=1u    l=0.4u  ng=1 as=0.34p  ad=0.34p  
 XMP13 wn   EN   VDDA VDDA sg13_hv_pmos w=1u    l=0.4u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMN12 wn   zb   nand VSS  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMN13 nand EN   VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMK13 nand EN   VDDA VDDA sg13_hv_pmos w=1u    l=0.4u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Output inverter on VDDD

@@ -64,6 +64,19 @@ XMFS   gn   ENB  fb   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 XMFZ   gn   ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFR   fr   VBP  VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFRS  OUT  ENB  fr   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* off-state keepers, minimum size
+* A disabled pair holds its follower source, follower drain and replica
+* cascode at VSS and its feedback sources at VDDA. The mirror cascode node
+* is tied to OUT, so MNC has no drain-source voltage while VCN is up. Held
+* at VDDA instead, MNC leaked about 30 nA into OUT, which tripled the cell's
+* output conductance (gm_cell_dc, typical).
+XKS    S    ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKX    x    ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKR    cr   ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKN    kn   ENB  OUT  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKB    fb   EN   VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKF    fr   EN   VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends gm_cell_side
 
 * ----------------------------------------------------------------------------
@@ -81,22 +94,42 @@ XMPA   Y    A    VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 XMPB   Y    B    VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNA   Y    A    mid  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNB   mid  B    VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds the stack node at VDDA while B is low
+XMK    mid  B    VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends gm_cell_nand
+
+* not ((A or B) and C), the same depth as the NAND
+* The PMOS stack node is weak only while A is high and C is high, which
+* is never a settled state.
+.subckt gm_cell_oai VDDA VSS A B C Y
+XMPA   mid  A    VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPB   Y    B    mid  VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC   Y    C    VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA   Y    A    low  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB   Y    B    low  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNC   low  C    VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds the NMOS stack node at VDDA while C is low
+XMK    low  C    VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends gm_cell_oai
 
 * ----------------------------------------------------------------------------
 * Transconductor
 * ----------------------------------------------------------------------------
 .subckt gm_cell VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE
-+ CCBP CCBN VCP VCN VBP
++ CCBP CCBN VCP VCN VBP PRETAIL
 
 * switch drive
 * Precharge acts on enabled pairs alone, so it never fights the off pull-up.
+* PRETAIL precharges pair A alone.
 XIA    VDDA VSS ENA  enab gm_cell_inv
 XIB    VDDA VSS ENB  enbb gm_cell_inv
-XPA    VDDA VSS PRE  ENA  preab gm_cell_nand
+XPA    VDDA VSS PRE  PRETAIL ENA preab gm_cell_oai
 XPB    VDDA VSS PRE  ENB  prebb gm_cell_nand
 XQA    VDDA VSS preab prea gm_cell_inv
 XQB    VDDA VSS prebb preb gm_cell_inv
+
+* awake while either pair is enabled
+XWK    VDDA VSS enab enbb awake gm_cell_nand
 
 * pair A
 XAP    VDDA VSS INAP INAN sap OUTP VCP VCN VBP VBC ENA enab prea preab gm_cell_side
@@ -128,4 +161,7 @@ XMSP   sp   VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.6
 XMSN   sn   VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMSPC  OUTP VCP  sp   VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMSNC  OUTN VCP  sn   VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* keepers for the source drains in power-down, where VBP and VCP are at VDDA
+XKSP   sp   awake VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKSN   sn   awake VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends gm_cell

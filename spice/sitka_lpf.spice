@@ -19,14 +19,14 @@ XLT4 VDDA VDDD VSS TRIM4 t4    t4b   level_shift
 * ----------------------------------------------------------------------------
 * Bias, wake-up and mode
 * ----------------------------------------------------------------------------
-XBIAS VDDA VSS IREF pda testa pre vbn vbp vcm vbc vbct vcp vcn bias
+XBIAS VDDA VSS IREF pda testa pre vbn vbp vcm vbc vbct vcp vcn pre4 bias
 XWAKE VDDA VSS pda testa pre pre4 vbp pren wake_timer
-XMODE VDDA VDDD VSS pda testa testb pre pre4 eng2a preg2 preg4 arm ARMD mode_logic
+XMODE VDDA VDDD VSS pda testa testb pre pre4 eng2a preg2a preg4 arm ARMD mode_logic
 
 * ----------------------------------------------------------------------------
 * Real pole
 * ----------------------------------------------------------------------------
-XG1   VDDA VSS INP INN N1P N1N N1P N1N cmc_n1 vbc pdb pdb pre N1P N1N vcp vcn vbp gm_cell
+XG1   VDDA VSS INP INN N1P N1N N1P N1N cmc_n1 vbc pdb pdb pre N1P N1N vcp vcn vbp VSS gm_cell
 XCMN1 VDDA VSS N1P N1N vcm cmc_n1 pdb vbn cmfb
 XC1   N1P N1N t0 t1 t2 t3 t4 VSS cap_array unit=72f fixed=35
 
@@ -38,7 +38,7 @@ XPN2 N1N pren vcm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 * Biquad
 * ----------------------------------------------------------------------------
 XBQ VDDA VSS N1P N1N OUTP OUTN vcm vbc vbct vcp vcn vbp vbn
-+ pdb testa testb preg2 pre preg4 eng2a arm t0 t1 t2 t3 t4 pren biquad
++ pdb testa testb preg2a pre preg4 eng2a arm t0 t1 t2 t3 t4 pren biquad
 
 * ----------------------------------------------------------------------------
 * Test-mode comparator

@@ -44,6 +44,9 @@ XCY   rampy VSS  cap_cmim w=33.6u l=33.6u
 XRTY  rampy TEST ny   VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XRPY  ny    pdb  VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XRUY  rampy pdb  VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* keepers for the mirror drain and the reset stack in power-down
+XKMY  my    pdb  VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XKNY  ny    pdb  VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Threshold detectors
@@ -68,6 +71,7 @@ XPAP1 prex  pdb    VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u
 XPAP2 prex  tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPAN1 prex  pdb    npa  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPAN2 npa   tripxb VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPAK2 npa   tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * output inverter sized for the precharge switches of four cells
 XPOP  PRE   prex   VDDA VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPON  PRE   prex   VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -85,6 +89,7 @@ XNAP1 prenx pdb    VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u
 XNAP2 prenx trip2b VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNAN1 prenx pdb    nna  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNAN2 nna   trip2b VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAK2 nna   trip2b VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * sized for the six node switches
 XNOP  PREN  prenx  VDDA VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNON  PREN  prenx  VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -99,11 +104,13 @@ XHAP1 hold  testb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u
 XHAP2 hold  tripy  VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHAN1 hold  testb  nha  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHAN2 nha   tripy  VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHAK2 nha   tripy  VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PRE4 = hold and pdb
 XQAP1 pre4x hold   VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQAP2 pre4x pdb    VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQAN1 pre4x hold   nqa  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQAN2 nqa   pdb    VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQAK2 nqa   pdb    VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQOP  PRE4  pre4x  VDDA VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQON  PRE4  pre4x  VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -18,8 +18,9 @@ VIREF  irs   iref  0
 VPD    pd    0     0
 VTEST  test  0     0
 VPRE   pre   0     0
+VPRE4  pre4  0     0
 
-XBIAS  vb 0 iref pd test pre vbn vbp vcm vbc vbct vcp vcn bias
+XBIAS  vb 0 iref pd test pre vbn vbp vcm vbc vbct vcp vcn pre4 bias
 
 .control
 set num_threads=1
@@ -38,17 +39,32 @@ echo "vcp = $&v(vcp)"
 echo "vcn = $&v(vcn)"
 let iact = 1e6*(-i(Vbias) + i(VIREF))
 echo "idd_active_ua = $&iact"
+set iact0 = "$&iact"
 let vbc0 = v(vbc)
 set vbc0 = "$&vbc0"
 
-* precharge buffer and test bias
-alter VPRE dc = $vsup
+* precharge buffer from PRE4 alone
+alter VPRE4 dc = $vsup
+op
+let a = 1e3*(v(vbc) - $vbc0)
+echo "vbc_pre4_shift_mv = $&a"
+let a = 1e6*(-i(Vbias) + i(VIREF)) - $iact0
+echo "idd_pre4_extra_ua = $&a"
+alter VPRE4 dc = 0
+
+* test bias, then with the precharge buffer and sink
 alter VTEST dc = $vsup
+op
+let vbct0 = v(vbct)
+set vbct0 = "$&vbct0"
+let a = v(vdda) - v(vbct)
+echo "vbct_below_vdda = $&a"
+alter VPRE dc = $vsup
 op
 let a = 1e3*(v(vbc) - $vbc0)
 echo "vbc_pre_shift_mv = $&a"
-let a = v(vdda) - v(vbct)
-echo "vbct_below_vdda = $&a"
+let a = 1e3*(v(vbct) - $vbct0)
+echo "vbct_pre_shift_mv = $&a"
 let a = 1e6*(-i(Vbias) + i(VIREF))
 echo "idd_pre_test_ua = $&a"
 

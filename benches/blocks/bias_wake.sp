@@ -22,7 +22,7 @@ VEN    en    0     pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 VPRE   pre   0     pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {tpd+tpre} {vdd} {tpd+tpre+1n} 0)
 VTEST  test  0     0
 
-XBIAS  vdda 0 iref pd test pre vbn vbp vcm vbc vbct vcp vcn bias
+XBIAS  vdda 0 iref pd test pre vbn vbp vcm vbc vbct vcp vcn 0 bias
 
 * ----------------------------------------------------------------------------
 * Load, four cells with six pairs enabled as in normal mode
@@ -33,10 +33,10 @@ GCMC   0     cmc   en    0     3u
 XMCMC  cmc   cmc   0     0     sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VNODE  node  0     1.0
 
-XG1 vdda 0 node node node node node node cmc vbc en en pre node node vcp vcn vbp gm_cell
-XG2 vdda 0 node node node node node node cmc vbc en en pre node node vcp vcn vbp gm_cell
-XG3 vdda 0 node node vcm  vcm  node node cmc vbc en 0  pre vcm  vcm  vcp vcn vbp gm_cell
-XG4 vdda 0 vcm  vcm  node node node node cmc vbc 0  en pre node node vcp vcn vbp gm_cell
+XG1 vdda 0 node node node node node node cmc vbc en en pre node node vcp vcn vbp 0 gm_cell
+XG2 vdda 0 node node node node node node cmc vbc en en pre node node vcp vcn vbp 0 gm_cell
+XG3 vdda 0 node node vcm  vcm  node node cmc vbc en 0  pre vcm  vcm  vcp vcn vbp 0 gm_cell
+XG4 vdda 0 vcm  vcm  node node node node cmc vbc 0  en pre node node vcp vcn vbp 0 gm_cell
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ IREF   0     iref  10u
 VPD    pd    0     0
 VTEST  test  0     0
 VBPRE  bpre  0     0
-XBIAS  vdda 0 iref pd test bpre vbn vbp vcm vbc vbct vcp vcn bias
+XBIAS  vdda 0 iref pd test bpre vbn vbp vcm vbc vbct vcp vcn 0 bias
 
 * CMFB stand-in at its balance current, the outputs are held at 1.0 V
 ICMC   0     cmc   10u
@@ -32,7 +32,7 @@ VENA   ena   0     {vdd}
 VENB   enb   0     0
 VPRE   pre   0     0
 
-XDUT vcell 0 inap inan inbp inbn outp outn cmc vbc ena enb pre inbp inbn vcp vcn vbp gm_cell
+XDUT vcell 0 inap inan inbp inbn outp outn cmc vbc ena enb pre inbp inbn vcp vcn vbp 0 gm_cell
 
 * ----------------------------------------------------------------------------
 * Resistor copies

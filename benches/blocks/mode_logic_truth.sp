@@ -8,7 +8,7 @@ VTEST test  0 {vdd*testv}
 VTB   testb 0 {vdd*(1-testv)}
 VPRE  pre   0 {vdd*prev}
 VPRE4 pre4  0 {vdd*pre4v}
-XL vdda vddd 0 pd test testb pre pre4 eng2a preg2 preg4 arm armd mode_logic
+XL vdda vddd 0 pd test testb pre pre4 eng2a preg2a preg4 arm armd mode_logic
 
 .control
 set num_threads=1
@@ -26,11 +26,11 @@ while row < 16
   reset
   op
   let want_en = (1-p)*(1-t)
-  let want_g2 = (r + r4*(1-t)) gt 0
+  let want_g2 = r4*(1-t)
   let want_g4 = (r + r4) gt 0
   let want_arm = t*(1-p)*(1-r)
   let got_en = v(eng2a) gt v(vdda)/2
-  let got_g2 = v(preg2) gt v(vdda)/2
+  let got_g2 = v(preg2a) gt v(vdda)/2
   let got_g4 = v(preg4) gt v(vdda)/2
   let got_arm = v(arm) gt v(vdda)/2
   let got_armd = v(armd) gt v(vddd)/2
