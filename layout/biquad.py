@@ -347,7 +347,9 @@ SIDE = {
     "mn1":  (20, 2, 2),     "rd1":  (2, 23),        "mn2":  (20, 2, 2),
     "rd2":  (2, 23),        "mnc":  (40, 0.5, 4),   "mf":   (0.6, 0.5, 1),
     "mfb":  (2, 2, 1),      "mfs":  (2, 0.5, 1),    "mfz":  (1, 0.5, 1),
-    "mfr":  (2, 2, 1),      "mfrs": (2, 0.5, 1),
+    "mfr":  (2, 2, 1),      "mfrs": (2, 0.5, 1),    "ks":   (1, 0.5, 1),
+    "kx":   (1, 0.5, 1),    "kr":   (1, 0.5, 1),    "kn":   (1, 0.5, 1),
+    "kb":   (1, 0.5, 1),    "kf":   (1, 0.5, 1),
 }
 
 
@@ -381,6 +383,8 @@ def gm_cell_side(prefix, IN, CC, S, OUT, VBC, EN, ENB, PRE, PREB):
         p("mfs", n("gn"), ENB, n("fb")),
         p("mfr", n("fr"), "VBP", "VDDA"),
         p("mfrs", OUT, ENB, n("fr")),
+        p("kb", n("fb"), EN, "VDDA"),
+        p("kf", n("fr"), EN, "VDDA"),
     ]
     follower = fingers("p", SIDE["m1"], n("x"), IN, S)
     mn1 = fingers("n", SIDE["mn1"], n("x"), n("gn"), n("dn1"))
@@ -389,6 +393,10 @@ def gm_cell_side(prefix, IN, CC, S, OUT, VBC, EN, ENB, PRE, PREB):
         q("mnc", OUT, "VCN", n("kn")),
         q("mf", n("gn"), "VCN", n("x")),
         q("mfz", n("gn"), ENB, "VSS"),
+        q("ks", S, ENB, "VSS"),
+        q("kx", n("x"), ENB, "VSS"),
+        q("kr", n("cr"), ENB, "VSS"),
+        q("kn", n("kn"), ENB, OUT),
     ]
     res = [
         resistor("rppd", SIDE["rc"], "VDDA", n("rc")),
@@ -406,13 +414,16 @@ def gm_cell_side(prefix, IN, CC, S, OUT, VBC, EN, ENB, PRE, PREB):
 # ----------------------------------------------------------------------------
 CELL = {
     "inv_p":  (2, 0.5, 1),  "inv_n":  (1, 0.5, 1),
-    "nand_p": (2, 0.5, 1),  "nand_n": (2, 0.5, 1),
+    "nand_p": (2, 0.5, 1),  "nand_n": (2, 0.5, 1),  "nand_k": (1, 0.5, 1),
+    "oai_pa": (4, 0.5, 1),  "oai_pc": (2, 0.5, 1),  "oai_n":  (2, 0.5, 1),
+    "oai_k":  (1, 0.5, 1),  "ksp":    (1, 0.5, 1),
     "rs":     (2, 24.5),    "cs":     (16, 16),
     "mcp":    (4, 2, 1),    "msp":    (8, 2, 1),    "mspc":   (8, 0.5, 1),
 }
 
 
-def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, ENB, PRE, CCBP, CCBN, VCP, VCN, VBP):
+def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, ENB, PRE, CCBP, CCBN, VCP, VCN, VBP,
+            PRETAIL):
     n = lambda net: f"{name}.{net}"
     size = lambda key: CELL[key]
     block = Block(name)
@@ -422,9 +433,18 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
     for a, y in ((ENA, n("enab")), (ENB, n("enbb")), (n("preab"), n("prea")), (n("prebb"), n("preb"))):
         logic_p.append(mos("p", size("inv_p"), y, a, VDDA))
         logic_n.append(mos("n", size("inv_n"), y, a, VSS))
-    for a, b, y in ((PRE, ENA, n("preab")), (PRE, ENB, n("prebb"))):
-        logic_p += [mos("p", size("nand_p"), y, a, VDDA), mos("p", size("nand_p"), y, b, VDDA)]
-        logic_n += [mos("n", size("nand_n"), y, a, y + "_mid"), mos("n", size("nand_n"), y + "_mid", b, VSS)]
+    for a, b, y in ((PRE, ENB, n("prebb")), (n("enab"), n("enbb"), n("awake"))):
+        mid = y + "_mid"
+        logic_p += [mos("p", size("nand_p"), y, a, VDDA), mos("p", size("nand_p"), y, b, VDDA),
+                    mos("p", size("nand_k"), mid, b, VDDA)]
+        logic_n += [mos("n", size("nand_n"), y, a, mid), mos("n", size("nand_n"), mid, b, VSS)]
+
+    # pair A precharge, not ((PRE or PRETAIL) and ENA)
+    preab, high, low = n("preab"), n("preab_high"), n("preab_low")
+    logic_p += [mos("p", size("oai_pa"), high, PRE, VDDA), mos("p", size("oai_pa"), preab, PRETAIL, high),
+                mos("p", size("oai_pc"), preab, ENA, VDDA), mos("p", size("oai_k"), low, ENA, VDDA)]
+    logic_n += [mos("n", size("oai_n"), preab, PRE, low), mos("n", size("oai_n"), preab, PRETAIL, low),
+                mos("n", size("oai_n"), low, ENA, VSS)]
 
     # sides: pair A, then pair B with the opposite sign
     sides = [
@@ -436,8 +456,10 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
 
     # common-mode control
     control_p = [
+        mos("p", size("ksp"), n("sp"), n("awake"), VDDA),
         mos("p", size("msp"), n("sp"), VBP, VDDA), mos("p", size("mspc"), OUTP, VCP, n("sp")),
         mos("p", size("mspc"), OUTN, VCP, n("sn")), mos("p", size("msp"), n("sn"), VBP, VDDA),
+        mos("p", size("ksp"), n("sn"), n("awake"), VDDA),
     ]
     control_n = [mos("n", size("mcp"), OUTP, CMC, VSS), mos("n", size("mcp"), OUTN, CMC, VSS)]
 
@@ -472,7 +494,7 @@ CMFB = {
     "mt":    (8, 4, 8),     "half":  (2, 1),        "rdeg":   (0.5, 58),
     "mb":    (1, 2),        "mn1":   (6.4, 4),      "mo":     (1, 4),
     "moc":   (1, 2),        "md":    (0.8, 4),      "off":    (1, 0.5),
-    "clc":   (1, 0.5),      "clp":   (2, 0.5),
+    "clc":   (1, 0.5),      "clp":   (2, 0.5),      "keep":   (1, 0.5),
 }
 
 
@@ -496,7 +518,9 @@ def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN):
         mos("n", size("invn"), enb, EN, VSS), mos("n", size("mnb"), vpb, VBN, VSS),
         mos("n", size("mn1"), n("d1"), n("d1"), VSS), mos("n", size("mn1"), CMC, n("d1"), VSS),
         mos("n", size("md"), CMC, CMC, VSS), mos("n", size("clc"), CMC, enb, VSS),
-        mos("n", size("clp"), OUTP, enb, VSS), mos("n", size("clp"), OUTN, enb, VSS)])])
+        mos("n", size("clp"), OUTP, enb, VSS), mos("n", size("clp"), OUTN, enb, VSS),
+        mos("n", size("keep"), s1, enb, VSS), mos("n", size("keep"), n("d1"), enb, VSS),
+        mos("n", size("keep"), mo, enb, VSS)])])
 
     # sense chains, P and N interleaved
     chain_p = [OUTP, n("sp1"), n("sp2"), n("sp3"), n("sense")]
@@ -627,17 +651,17 @@ def switches(name, VDDA, VSS, VBC, VBCT, VCM, TEST, TESTB, PREN, ARM, LPP, LPN, 
 # Biquad
 # ----------------------------------------------------------------------------
 PORTS = ("VDDA VSS N1P N1N LPP LPN VCM VBC VBCT VCP VCN VBP VBN PDB TEST TESTB "
-         "PREG2 PREG3 PREG4 ENG2A ARM T0 T1 T2 T3 T4 PREN").split()
+         "PREG2A PREG3 PREG4 ENG2A ARM T0 T1 T2 T3 T4 PREN").split()
 
 
 def biquad():
     T = ["T0", "T1", "T2", "T3", "T4"]
-    g2 = gm_cell("g2", "VDDA", "VSS", "N1P", "N1N", "LPP", "LPN", "BPP", "BPN", "cmc_bp", "VBC", "ENG2A", "PDB", "PREG2",
-                 "LPP", "LPN", "VCP", "VCN", "VBP")
+    g2 = gm_cell("g2", "VDDA", "VSS", "N1P", "N1N", "LPP", "LPN", "BPP", "BPN", "cmc_bp", "VBC", "ENG2A", "PDB", "PREG3",
+                 "LPP", "LPN", "VCP", "VCN", "VBP", "PREG2A")
     g3 = gm_cell("g3", "VDDA", "VSS", "BPP", "BPN", "VCM", "VCM", "LPP", "LPN", "cmc_lp", "VBC", "PDB", "VSS", "PREG3",
-                 "VCM", "VCM", "VCP", "VCN", "VBP")
+                 "VCM", "VCM", "VCP", "VCN", "VBP", "VSS")
     g4 = gm_cell("g4", "VDDA", "VSS", "VCM", "VCM", "g4p", "g4n", "LPP", "LPN", "cmc_lp", "vbc4", "VSS", "PDB", "PREG4",
-                 "g4cp", "g4cn", "VCP", "VCN", "VBP")
+                 "g4cp", "g4cn", "VCP", "VCN", "VBP", "VSS")
     cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN")
     cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN")
     c2 = cap_array("c2", *array_instance("XC2"), "BPP", "BPN", T, "VSS")
@@ -702,7 +726,7 @@ def write(top):
     layout.write(path)
 
 
-GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN VCP VCN VBP".split()
+GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN VCP VCN VBP PRETAIL".split()
 CMFB_PORTS = "VDDA VSS OUTP OUTN VCM CMC EN VBN".split()
 ARRAY_PORTS = "P N T0 T1 T2 T3 T4 VSS".split()
 
