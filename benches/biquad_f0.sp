@@ -5,30 +5,30 @@
 * ----------------------------------------------------------------------------
 * Supply and reference
 * ----------------------------------------------------------------------------
-VDDA  vdda 0 {vdd}
-VON   von  0 {vdd}
-IREF  vdda iref 10u
+VDDA  vdda 0 pwl(0 0 0.5u {vdd})
+VON   von  0 pwl(0 0 0.5u {vdd})
+IREF  vdda iref pwl(0 0 0.5u 10u)
 CIREF iref 0 1p
 
 * ----------------------------------------------------------------------------
 * Wake-up
 * ----------------------------------------------------------------------------
-* The biquad alone has no DC solution that ngspice finds from cold, so it is
-* woken as the mode logic and wake timer do it: PD falls at 0.1 us, PRE holds
-* the coupled gates until 1.2 us and PREN the integrator nodes until 0.9 us.
-VPD   pd   0 pwl(0 {vdd} 100n {vdd} 110n 0)
-VPDB  pdb  0 pwl(0 0 100n 0 110n {vdd})
-VPRE  pre  0 pwl(0 0 100n 0 110n {vdd} 1.2u {vdd} 1.21u 0)
-VPREN pren 0 pwl(0 0 100n 0 110n {vdd} 0.9u {vdd} 0.91u 0)
-XBIAS vdda 0 iref pd 0 pre vbn vbp vcm vbc vbct vcp vcn bias
+* The supplies rise from zero with PD high, so the transient starts with uic
+* and needs no operating point. PD falls at 1 us, and PRE and PREN are driven
+* as the mode logic and wake timer drive them, until 2.1 us and 1.8 us.
+VPD   pd   0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.01u 0)
+VPDB  pdb  0 pwl(0 0 1u 0 1.01u {vdd})
+VPRE  pre  0 pwl(0 0 1u 0 1.01u {vdd} 2.1u {vdd} 2.11u 0)
+VPREN pren 0 pwl(0 0 1u 0 1.01u {vdd} 1.8u {vdd} 1.81u 0)
+XBIAS vdda 0 iref pd 0 pre vbn vbp vcm vbc vbct vcp vcn 0 bias
 
 * ----------------------------------------------------------------------------
 * Input and load
 * ----------------------------------------------------------------------------
 * 80 mV peak differential at 5 MHz on N1 at the 1.0 V common mode that the
-* real pole gives it, from 1.5 us on.
-VIN   vin   0 sin(0 80m 5meg 1.5u)
-VCMIN vcmin 0 1.0
+* real pole gives it, from 2.4 us on.
+VIN   vin   0 sin(0 80m 5meg 2.4u)
+VCMIN vcmin 0 pwl(0 0 0.5u 1.0)
 ESP   src_p vcmin vin 0 0.5
 ESN   src_n vcmin vin 0 -0.5
 RSRCP src_p n1p 500
@@ -37,7 +37,7 @@ CLOADP lpp 0 1p
 CLOADN lpn 0 1p
 RLOADP lpp vload 20k
 RLOADN lpn vload 20k
-VLOAD  vload 0 1.0
+VLOAD  vload 0 pwl(0 0 0.5u 1.0)
 
 * ----------------------------------------------------------------------------
 * Biquad, normal mode, code 12
@@ -50,15 +50,15 @@ XBQ vdda 0 n1p n1n lpp lpn vcm vbc vbct vcp vcn vbp vbn
 * ----------------------------------------------------------------------------
 * Natural frequency
 * ----------------------------------------------------------------------------
-* LP/N1 is taken at 5 MHz from five whole periods (2.5 to 3.5 us). For a
+* LP/N1 is taken at 5 MHz from five whole periods (3.4 to 4.4 us). For a
 * second-order low-pass of unity DC gain, Re(N1/LP) = 1 - (f/f0)^2.
 .control
 set num_threads=1
 option method=gear
-tran 1n 3.5u 0 1n
+tran 1n 4.4u 0 1n uic
 linearize
 let fs = 5e6
-let keep = time ge 2.5u
+let keep = time ge 3.4u
 let vout = v(lpp) - v(lpn)
 let vin = v(n1p) - v(n1n)
 let c = cos(2*pi*fs*time)*keep

@@ -4,7 +4,7 @@ filter_op: operating point of the whole filter in power-down, then awake
 * ============================================================================
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=10u iref_on=1
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 ramp=0 iref_rest=10u iref_on=1
 .include $ROOT/benches/fixture.sp
 
 VPD   pd   0 {vddd}
