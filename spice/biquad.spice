@@ -26,9 +26,11 @@ XCMLP VDDA VSS LPP LPN VCM cmc_lp PDB VBN cmfb
 * Integrating capacitors
 * ----------------------------------------------------------------------------
 * C3's fixed part is lowered by the output load and the LP gate loads, which
-* do not scale with the trim word.
-XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=64f fixed=35
-XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=80f fixed=28
+* do not scale with the trim word. Both fixed parts are lowered by the drawn
+* wiring (0.5 pF differential on BP, 0.65 pF on LP, extracted), and the units
+* put code 12 at 10.16 MHz (trimrange, typical, extracted biquad).
+XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=55.8f fixed=26.0
+XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=71.8f fixed=18.95
 
 * ----------------------------------------------------------------------------
 * Start kick

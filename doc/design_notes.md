@@ -40,7 +40,7 @@ Solved block by block, G1 with its CMFB settled at 3.05 V on N1 with CMC at 1.9 
 
 ## 10 The awake operating point stalled on the bench source
 
-The DC solver failed on the awake filter with singular matrices and then a transient operating point that stopped on a time step too small, blamed first on the ideal compliance diode at IREF and then on the IREF node itself. The bench's reference source now has a diode-connected NMOS back to VDDA as its compliance and 1 pF of pin capacitance, and every transient bench limits its time step to 1 ns, where a 5 ns limit stalled when PRE fell. The DC solver still does not find the awake state from scratch, so the .ac and .noise benches and the trim search start from hints (benches/awake_nodeset.sp and benches/cmfb_nodeset.sp), written by tools/make_nodeset.py from the end of a typical wake-up transient. Hints only start the solver, so the operating point is still solved at every corner.
+The DC solver failed on the awake filter with singular matrices and then a transient operating point that stopped on a time step too small, blamed first on the ideal compliance diode at IREF and then on the IREF node itself. The bench's reference source now has a diode-connected NMOS back to VDDA as its compliance and 1 pF of pin capacitance, and every transient bench limits its time step to 1 ns, where a 5 ns limit stalled when PRE fell. The DC solver still did not find the awake state from scratch, and hints written from a typical wake-up transient failed at slow_cold and fast_hot (note 14).
 
 ## 11 PRE ended early in the filter
 
@@ -53,3 +53,11 @@ Holding N1, BP and LP at VCM until PRE ended stored a zero differential on every
 ## 13 The trim transient ran four times slower than the filter
 
 The 40 MHz reference, fed to the counter as an analog pulse through a bridge, put a breakpoint on every edge. The trim deck now drives the counter from a digital oscillator (d_osc) and runs at 1 ns steps, about 6 minutes of CPU for one code at typical. Noise crossings while the loop is still at rest also made the first rising edges of LP useless for the frequency, so the oscillation is measured over the last 32 periods before DONE, which are the ones the counter counted.
+
+## 14 Operating points found by luck
+
+Hints taken from a typical run did not bring the awake point at slow_cold, and an `rshunt` option that rescued the power-down point there broke the typical one. In power-down the follower sources, the follower drains, the replica cascode nodes and the CMFB pair's sources and load were held only by leakage, and at slow_cold the solver landed on a false state with nodes above VDDA. Every such node now has a minimum-size keeper to its rail while its pair is off (XKS, XKX, XKR, XKN, XKB and XKF in gm_cell_side, XKSP and XKSN on the common-mode sources, XKS1, XKD1 and XKMO in cmfb, and a keeper on each stacked logic node). The transient benches start from a supply ramp with `uic`, as the chip does, and the .ac and .noise benches take their hints from the end of a wake-up transient at the same corner and sample (tools/awake.py). The trim-word nodes take no hint, so a hint never chooses the state. No simulator option is used, and the hint files from the typical run are gone.
+
+## 15 Drawn wiring lowered the natural frequency by a fifth
+
+The first extracted biquad gave 7.6 MHz at code 12 (biquad_f0, typical), against 9.3 MHz for its schematic. The drawn wiring adds 0.82 to 0.86 pF to each side of BP and 1.08 to 1.13 pF to each side of LP, of which 0.16 and 0.19 pF lie between the two sides of a node. Both arrays now have a smaller unit, so that code 12 lands on the 10 MHz cutoff, and a smaller fixed part, so that the wiring takes the place of the fixed capacitance that it replaces and the span and step of the trim law keep their schematic values. C1 in front of the biquad is scaled by the same unit ratio. The array drawing follows the schematic's unit and fixed values, so the layout needs no other edit.
