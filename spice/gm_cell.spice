@@ -55,14 +55,16 @@ XMNC   OUT  VCN  kn   VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=8
 * flipped follower that holds the follower drain still
 * MF shares its gate with MNC, so the drains of MN1 and MN2 sit within tens of
 * mV of each other, both clear of the knee, and the mirror stays accurate. The
-* 2.5 uA that MF adds to MN1 is returned to the output by a matched source.
-* 0.6u puts the MN1 drain about 30 mV below the MN2 drain, where HD3 is lowest
-XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* quarter of the VBP device, 2.5 uA
-XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1.25 uA that MF adds to MN1 is returned to the output by a matched source.
+* 0.3u puts the MN1 drain about 30 mV below the MN2 drain, where HD3 is lowest
+XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* An eighth of the VBP device, 1.25 uA. Both sources add their noise to the
+* output, and at 2.5 uA they gave 3% of the pair's noise power (gm_cell_noise,
+* slow_hot, schematic).
+XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFS   gn   ENB  fb   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFZ   gn   ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFR   fr   VBP  VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFR   fr   VBP  VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFRS  OUT  ENB  fr   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * off-state keepers, minimum size
