@@ -133,9 +133,10 @@ def mos(kind, size, d, g, s):
         reach = max(0.15, 0.225 - (centres[-1] - centres[0]) / 2)
         rect(cell, "m1", centres[0] - reach, finger + 0.20, centres[-1] + reach, finger + 0.44)
 
-        # Via1 pads
+        # Via1 pads, wider on a finger too short to give them the Metal1 minimum area
+        half = 0.13 if finger >= 0.4 else 0.15
         for x in strips:
-            rect(cell, "m1", x - 0.13, finger - 0.32, x + 0.13, finger)
+            rect(cell, "m1", x - half, finger - 0.32, x + half, finger)
             square(cell, "via1", x, finger - 0.175, VIA)
         square(cell, "via1", centres[len(centres) // 2], finger + 0.32, VIA)
     finger = snap(w / ng)
@@ -345,9 +346,9 @@ SIDE = {
     "rb":   (0.5, 80, 9),   "mpre": (20, 0.5, 2),   "mpd":  (10, 0.5, 1),
     "men":  (1, 0.5, 1),    "moff": (1, 0.5, 1),    "m1":   (40, 0.5, 4),
     "mn1":  (20, 2, 2),     "rd1":  (2, 23),        "mn2":  (20, 2, 2),
-    "rd2":  (2, 23),        "mnc":  (40, 0.5, 4),   "mf":   (0.6, 0.5, 1),
-    "mfb":  (2, 2, 1),      "mfs":  (2, 0.5, 1),    "mfz":  (1, 0.5, 1),
-    "mfr":  (2, 2, 1),      "mfrs": (2, 0.5, 1),    "ks":   (1, 0.5, 1),
+    "rd2":  (2, 23),        "mnc":  (40, 0.5, 4),   "mf":   (0.3, 0.5, 1),
+    "mfb":  (1, 2, 1),      "mfs":  (2, 0.5, 1),    "mfz":  (1, 0.5, 1),
+    "mfr":  (1, 2, 1),      "mfrs": (2, 0.5, 1),    "ks":   (1, 0.5, 1),
     "kx":   (1, 0.5, 1),    "kr":   (1, 0.5, 1),    "kn":   (1, 0.5, 1),
     "kb":   (1, 0.5, 1),    "kf":   (1, 0.5, 1),
 }
