@@ -41,6 +41,11 @@ XBQ VDDA VSS N1P N1N OUTP OUTN vcm vbc vbct vcp vcn vbp vbn
 + pdb testa testb preg2a pre preg4 eng2a arm t0 t1 t2 t3 t4 pren biquad
 
 * ----------------------------------------------------------------------------
+* Test-mode limiter
+* ----------------------------------------------------------------------------
+XLIM VDDA VSS OUTP OUTN vcm vbp vbn testa pdb limiter
+
+* ----------------------------------------------------------------------------
 * Test-mode comparator
 * ----------------------------------------------------------------------------
 XCMP VDDA VDDD VSS OUTP OUTN arm COMP vbn comparator

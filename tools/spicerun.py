@@ -10,7 +10,7 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LEAF_BLOCKS = ("gm_cell", "cmfb", "cap_array", "bias", "wake_timer", "level_shift",
-               "comparator", "mode_logic")
+               "comparator", "mode_logic", "limiter")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 

@@ -1,4 +1,4 @@
-filter_op: operating point of the whole filter in power-down, then awake
+filter_op: operating point of the whole filter in power-down
 * ============================================================================
 * filter_op.sp    Whole-filter operating point without hints
 * ============================================================================
@@ -21,26 +21,14 @@ set width=200
 * ----------------------------------------------------------------------------
 * Plain op, no nodeset and no rshunt. The highest and lowest node leave out
 * the bench's own rails and the IREF pin, which the bench source holds at
-* its compliance above VDDA.
+* its compliance above VDDA. Where op fails, ngspice prints no figure.
 op
 let iq_ua = -1e6*i(vdda)
-echo "pd_converged = 1"
 echo "pd_iq_ua = $&iq_ua"
 let vref = v(iref) - v(vdda)
 echo "pd_iref_above_vdda_v = $&vref"
 print all > filter_op_pd.txt
 shell grep " = " filter_op_pd.txt | grep -v -E "#branch|#flow|^well |^iref |xclamp" | sort -g -k3 | sed -n "1s/^/pd_node_min: /p"
 shell grep " = " filter_op_pd.txt | grep -v -E "#branch|#flow|^well |^iref |xclamp" | sort -g -r -k3 | sed -n "1s/^/pd_node_max: /p"
-
-* ----------------------------------------------------------------------------
-* Awake, normal mode
-* ----------------------------------------------------------------------------
-* Reported only. The transient benches find this point from a wake-up.
-alter VPD dc = 0
-op
-let outcm = (v(outp) + v(outn))/2
-let ia_ua = -1e6*i(vdda)
-echo "awake_out_cm_v = $&outcm"
-echo "awake_ia_ua = $&ia_ua"
 .endc
 .end
