@@ -32,28 +32,42 @@ FKN lpn 0 VKP 1
 .control
 set num_threads=1
 option method=gear
-tran 1n 14.1u 0 1n uic
+tran 1n 15u 0 1n uic
 let vd = v(lpp) - v(lpn)
 compose kicks values 0.1 0.3 0.6 1.2 2 3.5
+
+* ----------------------------------------------------------------------------
+* Peaks between rising zero crossings
+* ----------------------------------------------------------------------------
+* Each window runs from one rising crossing to the next, so the ratio holds
+* while the frequency falls with amplitude. A crossing that is not found
+* leaves its -1, and the window is skipped.
 let k = 0
 while k lt 6
   let tk = 4.5e-6 + k*1.6e-6
-  meas tran ta when vd=0 rise=2 from=$&tk
-  meas tran tb when vd=0 rise=6 from=$&tk
-  let period = (tb - ta)/4
-  let f_mhz = 1e-6/period
   let kick_ma = kicks[k]
-  echo "kick_ma = $&kick_ma f_mhz = $&f_mhz"
+  echo "kick_ma = $&kick_ma"
+  let ta = -1
+  meas tran ta when vd=0 rise=2 from=$&tk
+  let last = 0
   let n = 0
-  let tw = ta
-  let last = vecmax(vd*(time ge tw)*(time lt tw + period))
-  while n lt 8
-    let tw = tw + period
-    let peak = vecmax(vd*(time ge tw)*(time lt tw + period))
-    let amp_mv = 1e3*last
-    let growth = peak/last
-    echo "amp_mv = $&amp_mv growth = $&growth"
-    let last = peak
+  while n lt 9
+    let tb = -1
+    let rises = n + 3
+    meas tran tb when vd=0 rise=$&rises from=$&tk
+    if ta gt 0
+      if tb gt ta
+        let peak = vecmax(vd*(time ge ta)*(time lt tb))
+        if last gt 0
+          let amp_mv = 1e3*last
+          let growth = peak/last
+          let f_mhz = 1e-6/(tb - ta)
+          echo "amp_mv = $&amp_mv growth = $&growth f_mhz = $&f_mhz"
+        end
+        let last = peak
+      end
+    end
+    let ta = tb
     let n = n + 1
   end
   let k = k + 1
