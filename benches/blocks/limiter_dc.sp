@@ -41,6 +41,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 op
 let vcm_test = v(vcm)
+set vcm_test = "$&vcm_test"
 let gate_mv = 1e3*(v(xlim.gate) - v(vcm))
 echo "gate_above_vcm_mv = $&gate_mv"
 
@@ -65,7 +66,7 @@ wrdata limiter_on.txt ilim
 * Off, the limiter must not load LP nor move VCM.
 alter VTEST dc = 0
 op
-let vcm_shift = 1e3*(vcm_test - v(vcm))
+let vcm_shift = 1e3*($vcm_test - v(vcm))
 echo "vcm_test_shift_mv = $&vcm_shift"
 dc VDIFF -0.4 0.4 0.01
 let ioff = 0.5*(i(VIP) - i(VIN))
