@@ -8,7 +8,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending crossings plots results gds layout-plot clean
+.PHONY: setup response bench signoff check test rtl pending retrim-corners crossings plots results gds layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -38,6 +38,13 @@ plots:
 
 results:
 	$(PYTHON) tools/results_table.py
+
+# the retrim bench at the corners that CI leaves out, one folder each
+RETRIM_CORNERS = slow_cold slow_hot fast_hot
+retrim-corners: gds
+	for corner in $(RETRIM_CORNERS); do \
+		signoff sim $(CONFIG) retrim --corner $$corner --out build/retrim/$$corner || exit 1; \
+	done
 
 # every block bench at the crossings of the ranges, outside CI
 crossings:

@@ -73,7 +73,17 @@ make check
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of the chip machine, which judges every bench against the locked limits of the specification at the typical, slow_cold, slow_hot and fast_hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs what the project uses, runs `make check`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+The project needs the `signoff` command of the chip machine, which judges every bench against the locked limits of the specification at the typical, slow_cold, slow_hot and fast_hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+
+The configurations are listed below.
+
+| Configuration | Judges |
+|---|---|
+| signoff/sitka.toml | the whole filter, with the biquad simulated from its extracted layout and the other blocks from their schematics |
+| signoff/biquad.toml | the drawn biquad with its CMFBs and arrays: DRC, LVS, capacitance extraction, its natural frequency and the planted missing via |
+| signoff/cap_array.toml | one drawn trim array alone: DRC, LVS, extraction and its law |
+
+CI (`.ci/run`) installs what the project uses, runs `make check`, builds the GDS with `make gds`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Two runs are outside CI because of their length. `make retrim-corners` runs the retrim bench at the three corners other than typical, and `make crossings` runs every block bench at the crossings of the ranges (doc/crossings.md).
 
 ## 5 Files
 
@@ -87,4 +97,5 @@ The files are laid out as follows.
 | tools/ | the measurements that the decks' post scripts run, and the tester's trim search |
 | tests/ | the tests of those measurements, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review and the design notes |
+| layout/ | the klayout.db script that draws the biquad, and the script of its picture |
+| doc/ | the datasheet, the design review, the design notes and the crossings record |
