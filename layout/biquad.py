@@ -274,7 +274,7 @@ class Block:
             x += part.extent[2] - part.extent[0] + gap
         self.y = self.channel(pins, top + 1.0) + ROW_GAP
 
-    def grid(self, rows, pitch):
+    def grid(self, rows, pitch, shield):
         """rows: [(row net, [(cell side, bottom net)])]. One TopMetal1 stripe joins the top
         plates of a row and drops to the row net's track at its left end. Each bottom plate
         drops to its own net's track, which runs under the row."""
@@ -282,10 +282,18 @@ class Block:
         for row_net, slots in rows:
             centre = snap(self.y + pitch / 2)
             # The row net's track has two free tracks on either side, so the top plate
-            # couples little to the bottom-plate nets beside it.
+            # couples little to the bottom-plate nets beside it. A shield track lies
+            # between the tracks of two bottom-plate nets, because a floating bit
+            # would otherwise couple to its neighbours along the whole row.
             others = [net for net in dict.fromkeys(net for _, net in slots) if net != row_net]
-            order = others[:len(others) // 2] + [None, None, row_net, None, None] + others[len(others) // 2:]
+            lower, upper = others[:len(others) // 2], others[len(others) // 2:]
+            order = []
+            for net in lower + [None, None, row_net, None, None] + upper:
+                if order and net not in (None, row_net, shield) and order[-1] not in (None, row_net, shield, ""):
+                    order.append("")
+                order.append(net)
             levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net}
+            shields = [snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net == ""]
             pins, right = [], 0.0
             for column, (side, net) in enumerate(slots):
                 device = pcell("cmim", w=um(side), l=um(side))
@@ -296,6 +304,7 @@ class Block:
             rect(cell, "tm1", -0.2, centre - STRIPE / 2, right, centre + STRIPE / 2)
             pins.append((0.62, levels[row_net], row_net, "tm1"))
             self.route(pins, levels)
+            self.tracks += [(shield, level, right, right) for level in shields]
             self.y += pitch
         self.y += ROW_GAP
 
@@ -551,16 +560,25 @@ def spice_number(text):
     return float(match[1]) * scale[match[2]]
 
 
-def array_instance(name):
+def array_parameters(name):
+    """The instance's parameters as written in biquad.spice, in their order."""
     text = open(os.path.join(ROOT, "spice", "biquad.spice")).read()
-    match = re.search(rf"^{name}\s.*\bcap_array\s+unit=(\S+)\s+fixed=(\S+)", text, re.M | re.I)
-    return spice_number(match[1]), spice_number(match[2])
+    match = re.search(rf"^{name}\s.*?\bcap_array\s+(.*)$", text, re.M | re.I)
+    return dict(re.findall(r"(\w+)=(\S+)", match[1]))
 
 
-def array_sides(unit, fixed):
-    """Sides in um of the unit, fractional, trim and fixed cells."""
+def array_values(parameters):
+    """unit, fixed and the residues: cap_array's defaults, then the instance's own."""
     text = open(os.path.join(ROOT, "spice", "cap_array.spice")).read()
-    ku, kf0, kf1 = (spice_number(re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.M)[1]) for key in ("ku", "kf0", "kf1"))
+    header = re.search(r"^\.subckt\s+cap_array\s+(.*)$", text, re.M | re.I)[1]
+    values = dict(re.findall(r"(\w+)=(\S+)", header))
+    values.update(parameters)
+    return {key: spice_number(value) for key, value in values.items()}
+
+
+def array_sides(values):
+    """Sides in um of the unit, fractional, trim and fixed cells."""
+    unit, fixed, ku, kf0, kf1 = (values[key] for key in ("unit", "fixed", "ku", "kf0", "kf1"))
     cu = 2 * unit
     cfr = 0.456 * cu
     cus = (cu + math.sqrt(cu * cu + 4 * cu * ku * cu)) / 2
@@ -597,9 +615,11 @@ def array_rows(P, N, unit_side, cells):
     return plan
 
 
-def cap_array(name, unit, fixed, P, N, T, VSS):
+def cap_array(name, parameters, P, N, T, VSS):
     n = lambda net: f"{name}.{net}"
-    su, sx, st, sf = array_sides(unit, fixed)
+    values = array_values(parameters)
+    unit = values["unit"]
+    su, sx, st, sf = array_sides(values)
     wsw = 8 * unit / 72e-15
     wsf = 0.456 * wsw
     block = Block(name)
@@ -622,7 +642,7 @@ def cap_array(name, unit, fixed, P, N, T, VSS):
             groups += [[(su, n(f"b{side}{k}"))] * 2 ** k, [(sx, n(f"f{side}{k}"))] * 2 ** k]
         return groups + [[(sf, VSS)] * FIXED_CELLS]
 
-    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2))
+    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2), VSS)
     return block
 
 
@@ -664,8 +684,8 @@ def biquad():
                  "g4cp", "g4cn", "VCP", "VCN", "VBP", "VSS")
     cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN")
     cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN")
-    c2 = cap_array("c2", *array_instance("XC2"), "BPP", "BPN", T, "VSS")
-    c3 = cap_array("c3", *array_instance("XC3"), "LPP", "LPN", T, "VSS")
+    c2 = cap_array("c2", array_parameters("XC2"), "BPP", "BPN", T, "VSS")
+    c3 = cap_array("c3", array_parameters("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
     return assemble("biquad", [[g2, g3, g4], [sw, c2, cmbp, c3, cmlp]], PORTS)
@@ -723,20 +743,35 @@ def assemble(name, columns, ports):
 def write(top):
     path = os.path.join(os.path.dirname(GDS), f"{top.name}.gds")
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    options = pya.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(path, options)
+
+
+def array_alone():
+    """XC2's array as a cell of its own, with a schematic that holds XC2's instance line."""
+    parameters = array_parameters("XC2")
+    write(assemble("cap_array_c2", [[cap_array("a", parameters, "P", "N", ARRAY_PORTS[2:7], "VSS")]], ARRAY_PORTS))
+    text = " ".join(f"{key}={value}" for key, value in parameters.items())
+    with open(os.path.join(os.path.dirname(GDS), "cap_array_c2.spice"), "w") as schematic:
+        schematic.write("* cap_array_c2.spice    XC2's trim array alone, written by layout/biquad.py\n\n"
+                        f".subckt cap_array_c2 P N T0 T1 T2 T3 T4 VSS\nXC2 P N T0 T1 T2 T3 T4 VSS cap_array {text}\n"
+                        ".ends cap_array_c2\n")
 
 
 GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN VCP VCN VBP PRETAIL".split()
 CMFB_PORTS = "VDDA VSS OUTP OUTN VCM CMC EN VBN".split()
 ARRAY_PORTS = "P N T0 T1 T2 T3 T4 VSS".split()
 
-# One block alone, for its own LVS: klayout ... -rd cell=gm_cell (or cmfb, cap_array)
+# One block alone, for its own LVS: klayout ... -rd cell=gm_cell (or cmfb, cap_array).
+# The biquad's run draws XC2's array alone as well, for its law.
 target = globals().get("cell", "biquad")
 if target == "gm_cell":
     write(assemble("gm_cell", [[gm_cell("g", *GM_PORTS)]], GM_PORTS))
 elif target == "cmfb":
     write(assemble("cmfb", [[cmfb("m", *CMFB_PORTS)]], CMFB_PORTS))
 elif target == "cap_array":
-    write(assemble("cap_array", [[cap_array("a", 72e-15, 35, "P", "N", ARRAY_PORTS[2:7], "VSS")]], ARRAY_PORTS))
+    array_alone()
 else:
     write(biquad())
+    array_alone()

@@ -28,14 +28,11 @@
 * ps = pd = 2(W + 0.34u); even ng puts the drain on the inner strips, with
 * ad = W*0.19u and pd = W + ng*0.38u.
 
-.subckt cap_array P N T0 T1 T2 T3 T4 VSS unit=72f fixed=35
+.subckt cap_array P N T0 T1 T2 T3 T4 VSS unit=72f fixed=35 ku=0.0263 kf0=0.0116 kf1=0.0921
 
 * ----------------------------------------------------------------------------
-* Residues and cell values
+* Cell values
 * ----------------------------------------------------------------------------
-.param ku     = 0.0263
-.param kf0    = 0.0116
-.param kf1    = 0.0921
 .param cu     = {2*unit}
 .param cfr    = {0.456*cu}
 .param cus    = {(cu + sqrt(cu*cu + 4*cu*ku*cu))/2}

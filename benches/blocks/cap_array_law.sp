@@ -4,6 +4,17 @@ cap_array_law: differential capacitance against trim code
 * ============================================================================
 
 * ----------------------------------------------------------------------------
+* Law of the array under test
+* ----------------------------------------------------------------------------
+* XC2's unit and fixed, which the drawn array alone is built with. The
+* extracted cell takes no parameters, so the law reaches the control block
+* through two sources.
+.param unit  = 55.8f
+.param fixed = 26.0
+Vunit lawu 0 {unit*1e15}
+Vfix  lawf 0 {fixed}
+
+* ----------------------------------------------------------------------------
 * Supply and trim word
 * ----------------------------------------------------------------------------
 Vsup  vdda 0 {vdd}
@@ -24,12 +35,14 @@ Rt4   t4s  t4 1k
 Vp    p    0 dc 1.0 ac 0.5
 Vn    n    0 dc 1.0 ac 0.5 180
 
-Xdut  p n t0 t1 t2 t3 t4 0 cap_array
+Xdut  p n t0 t1 t2 t3 t4 0 cap_array_c2
 
 .control
 set num_threads=1
 op
 let vd = v(vdda)
+let unit = v(lawu)*1e-15
+let fixed = v(lawf)
 set store = $curplot
 let w = 2*pi*10e6
 let cdiff = vector(32)
@@ -84,23 +97,31 @@ echo "ratio_31_0 = $&ratio"
 echo "step_max_pct = $&step_max"
 echo "step_min_pct = $&step_min"
 
-* error against the law, in units (72 fF and fixed = 35 are the defaults)
+* error against the law, in units
 let ideal = vector(32)
 let k = 0
 while k < 32
   let n = k - 16*floor(k/16)
   let b4 = floor(k/16)
-  let ideal[k] = 35 + n*(1 + 0.456*b4) + 16.3*b4
+  let ideal[k] = fixed + n*(1 + 0.456*b4) + 16.3*b4
   let k = k + 1
 end
-let err = cdiff/72e-15 - ideal
+let err = cdiff/unit - ideal
 let err_max = vecmax(abs(err))
+let errstep = vector(31)
+let k = 0
+while k < 31
+  let errstep[k] = abs(err[k+1] - err[k])
+  let k = k + 1
+end
+let errstep_max = vecmax(errstep)
 let err_c0 = err[0]
 let err_c1 = err[1] - err[0]
 let err_c16 = err[16] - err[0]
 let err_c17 = err[17] - err[16]
 let err_c15 = err[15] - err[0]
 echo "law_err_max_units = $&err_max"
+echo "law_step_err_max_units = $&errstep_max"
 echo "law_err_code0_units = $&err_c0"
 echo "law_err_step1_units = $&err_c1"
 echo "law_err_step15_units = $&err_c15"
