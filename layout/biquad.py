@@ -211,15 +211,28 @@ class Block:
         self.name = name
         self.tracks = []          # (net, y, x_low, x_high)
         self.y = 0.0
+        self.shield = None        # net of the shield tracks between switched nets
 
     def channel(self, pins, base):
         order = []
         for x, y, net, kind in sorted(pins):
             if net not in order:
                 order.append(net)
-        levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
-        self.route(pins, levels)
-        return base + SPACED * len(order)
+        if self.shield is None:
+            levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
+            self.route(pins, levels)
+            return base + SPACED * len(order)
+
+        # shield tracks between all others, on the finer pitch
+        nets = [net for net in order if net != self.shield]
+        order = [self.shield] + [net for pair in zip(nets, [self.shield] * len(nets)) for net in pair]
+        levels = {net: snap(base + PITCH / 2 + PITCH * k) for k, net in enumerate(order) if net != self.shield}
+        shields = [snap(base + PITCH / 2 + PITCH * k) for k, net in enumerate(order) if net == self.shield]
+        self.route([pin for pin in pins if pin[2] != self.shield], levels)
+        right = max(x for x, *_ in pins)
+        self.route([pin for pin in pins if pin[2] == self.shield], {self.shield: shields[0]})
+        self.tracks += [(self.shield, level, right, right) for level in shields[1:]]
+        return base + PITCH * len(order)
 
     def route(self, pins, levels):
         reach = {}
@@ -274,11 +287,11 @@ class Block:
             x += part.extent[2] - part.extent[0] + gap
         self.y = self.channel(pins, top + 1.0) + ROW_GAP
 
-    def grid(self, rows, pitch, shield):
+    def grid(self, rows, pitch):
         """rows: [(row net, [(cell side, bottom net)])]. One TopMetal1 stripe joins the top
         plates of a row and drops to the row net's track at its left end. Each bottom plate
         drops to its own net's track, which runs under the row."""
-        cell = self.cell
+        cell, shield = self.cell, self.shield
         for row_net, slots in rows:
             centre = snap(self.y + pitch / 2)
             # The row net's track has two free tracks on either side, so the top plate
@@ -289,7 +302,7 @@ class Block:
             lower, upper = others[:len(others) // 2], others[len(others) // 2:]
             order = []
             for net in lower + [None, None, row_net, None, None] + upper:
-                if order and net not in (None, row_net, shield) and order[-1] not in (None, row_net, shield, ""):
+                if shield and order and net not in (None, row_net, shield) and order[-1] not in (None, row_net, shield, ""):
                     order.append("")
                 order.append(net)
             levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net}
@@ -331,6 +344,16 @@ def finish(block):
     external = {net for net, *_ in block.tracks if not net.startswith(block.name + ".")}
     local = [net for net in dict.fromkeys(net for net, *_ in block.tracks) if counts[net] > 1 and net not in external]
     places = spine(block.cell, block.tracks, local, -1.0, SPACED)
+
+    # shield trunks between the local ones, tied to every shield track that they cross
+    if block.shield and len(local) > 1:
+        levels = [y for net, y, *_ in block.tracks]
+        ties = [y for net, y, *_ in block.tracks if net == block.shield]
+        for k in range(len(local) - 1):
+            x = -1.0 - SPACED * (k + 0.5)
+            rect(block.cell, "m4", x - TRACK / 2, min(levels) - 0.145, x + TRACK / 2, max(levels) + 0.145)
+            for y in ties:
+                square(block.cell, "via3", x, y, VIA)
     edge = -1.0 - SPACED * len(local) - 0.5
     leaving = []
     for net, y, low, high in block.tracks:
@@ -623,6 +646,7 @@ def cap_array(name, parameters, P, N, T, VSS):
     wsw = 8 * unit / 72e-15
     wsf = 0.456 * wsw
     block = Block(name)
+    block.shield = VSS
 
     # bottom-plate switches
     switches = []
@@ -642,7 +666,7 @@ def cap_array(name, parameters, P, N, T, VSS):
             groups += [[(su, n(f"b{side}{k}"))] * 2 ** k, [(sx, n(f"f{side}{k}"))] * 2 ** k]
         return groups + [[(sf, VSS)] * FIXED_CELLS]
 
-    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2), VSS)
+    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2))
     return block
 
 
