@@ -593,27 +593,30 @@ def array_parameters(name):
 def array_values(parameters):
     """unit, fixed and the residues: cap_array's defaults, then the instance's own."""
     text = open(os.path.join(ROOT, "spice", "cap_array.spice")).read()
-    header = re.search(r"^\.subckt\s+cap_array\s+(.*)$", text, re.M | re.I)[1]
+    header = re.search(r"^\.subckt\s+cap_array\s+(.*(?:\n\+.*)*)", text, re.M | re.I)[1]
     values = dict(re.findall(r"(\w+)=(\S+)", header))
     values.update(parameters)
     return {key: spice_number(value) for key, value in values.items()}
 
 
 def array_sides(values):
-    """Sides in um of the unit, fractional, trim and fixed cells."""
+    """Sides in um of each bit's unit and fractional cells, the trim cell and the fixed cells."""
     unit, fixed, ku, kf0, kf1 = (values[key] for key in ("unit", "fixed", "ku", "kf0", "kf1"))
+    wu = [values[f"wu{k}"] for k in range(5)]
+    wf = [values[f"wf{k}"] for k in range(4)]
     cu = 2 * unit
     cfr = 0.456 * cu
-    cus = (cu + math.sqrt(cu * cu + 4 * cu * ku * cu)) / 2
-    cfs = (cfr + math.sqrt(cfr * cfr + 4 * cfr * kf1 * cu)) / 2
-    rf0 = cfs * kf0 * cu / (cfs + kf0 * cu)
-    target = 16.3 * cu - 15 * (cfs - cfr - rf0)
-    crg = 16.3 * ku * cu
+    cus = [(cu + math.sqrt(cu * cu + 4 * cu * (ku + w) * cu)) / 2 for w in wu]
+    cfs = [(cfr + math.sqrt(cfr * cfr + 4 * cfr * (kf1 + w) * cu)) / 2 for w in wf]
+    rf0 = [c * (kf0 + w) * cu / (c + (kf0 + w) * cu) for c, w in zip(cfs, wf)]
+    target = 16.3 * cu - sum(2 ** k * (cfs[k] - cfr - rf0[k]) for k in range(4))
+    crg = 16.3 * (ku + wu[4]) * cu
     cg = (target + math.sqrt(target * target + 4 * target * crg)) / 2
-    ctr = cg - BIT4_UNITS * cus
-    cfx = (fixed * cu - 15 * (cus - cu) - 15 * rf0 - (cg - target)) / FIXED_CELLS
+    ctr = cg - BIT4_UNITS * cus[4]
+    off = sum(2 ** k * (cus[k] - cu + rf0[k]) for k in range(4)) + cg - target
+    cfx = (fixed * cu - off) / FIXED_CELLS
     side = lambda c: (math.sqrt(16 * 40e-12 ** 2 + 4 * 1.5e-3 * c) - 4 * 40e-12) / (2 * 1.5e-3) * 1e6
-    return side(cus), side(cfs), side(ctr), side(cfx)
+    return [side(c) for c in cus], [side(c) for c in cfs], side(ctr), side(cfx)
 
 
 def array_rows(P, N, unit_side, cells):
@@ -661,12 +664,12 @@ def cap_array(name, parameters, P, N, T, VSS):
     block.mos_row("n", [(VSS, switches)])
 
     def cells(side):
-        groups = [[(su, n(f"b{side}4"))] * BIT4_UNITS + [(st, n(f"b{side}4"))]]
+        groups = [[(su[4], n(f"b{side}4"))] * BIT4_UNITS + [(st, n(f"b{side}4"))]]
         for k in (3, 2, 1, 0):
-            groups += [[(su, n(f"b{side}{k}"))] * 2 ** k, [(sx, n(f"f{side}{k}"))] * 2 ** k]
+            groups += [[(su[k], n(f"b{side}{k}"))] * 2 ** k, [(sx[k], n(f"f{side}{k}"))] * 2 ** k]
         return groups + [[(sf, VSS)] * FIXED_CELLS]
 
-    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2))
+    block.grid(array_rows(P, N, su[4], cells), snap(max(su + [sf]) + 2.2))
     return block
 
 
