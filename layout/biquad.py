@@ -197,7 +197,7 @@ def riser(cell, x, y, net, kind, track):
     if kind == "m1":
         rect(cell, "m2", x - RISER / 2, y - 0.145, x + RISER / 2, track + 0.145)
     elif kind == "m5":
-        rect(cell, "m5", x - 0.2, min(y, track - 0.2), x + 0.2, track + 0.2)
+        rect(cell, "m5", x - 0.2, min(y, track - 0.2), x + 0.2, max(y, track + 0.2))
     else:
         rect(cell, "tm1", x - 0.82, min(y, track - 0.63), x + 0.82, track + 0.63)
     stack(cell, x, track, kind)
@@ -298,8 +298,12 @@ class Block:
             # couples little to the bottom-plate nets beside it. A shield track lies
             # between the tracks of two bottom-plate nets, because a floating bit
             # would otherwise couple to its neighbours along the whole row.
-            others = [net for net in dict.fromkeys(net for _, net in slots) if net != row_net]
+            # The fixed cells, which are the smallest, drop to the shield net's track
+            # next to the centre.
+            others = [net for net in dict.fromkeys(net for _, net in slots) if net not in (row_net, shield)]
             lower, upper = others[:len(others) // 2], others[len(others) // 2:]
+            if shield in (net for _, net in slots):
+                upper = [shield] + upper
             order = []
             for net in lower + [None, None, row_net, None, None] + upper:
                 if shield and order and net not in (None, row_net, shield) and order[-1] not in (None, row_net, shield, ""):
@@ -313,7 +317,7 @@ class Block:
                 x = 1.5 + column * pitch + (pitch - snap(side)) / 2
                 place(cell, device, x, centre - snap(side) / 2)
                 right = x + boxes(device, "tm1")[0].right
-                pins.append((x + snap(side) / 2, levels[net], net, "m5"))
+                pins.append((x + snap(side) / 2, centre, net, "m5"))
             rect(cell, "tm1", -0.2, centre - STRIPE / 2, right, centre + STRIPE / 2)
             pins.append((0.62, levels[row_net], row_net, "tm1"))
             self.route(pins, levels)

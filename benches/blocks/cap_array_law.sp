@@ -128,6 +128,26 @@ echo "law_err_step15_units = $&err_c15"
 echo "law_err_step16_units = $&err_c16"
 echo "law_err_step17_units = $&err_c17"
 
+* error of each bit's step, units and fractional cells apart
+let eb0 = err[1] - err[0]
+echo "law_err_bit0_units = $&eb0"
+let eb1 = err[2] - err[0]
+echo "law_err_bit1_units = $&eb1"
+let eb2 = err[4] - err[0]
+echo "law_err_bit2_units = $&eb2"
+let eb3 = err[8] - err[0]
+echo "law_err_bit3_units = $&eb3"
+let eb4 = err[16] - err[0]
+echo "law_err_bit4_units = $&eb4"
+let ef0 = err[17] - err[16] - err[1] + err[0]
+echo "law_err_frac0_units = $&ef0"
+let ef1 = err[18] - err[16] - err[2] + err[0]
+echo "law_err_frac1_units = $&ef1"
+let ef2 = err[20] - err[16] - err[4] + err[0]
+echo "law_err_frac2_units = $&ef2"
+let ef3 = err[24] - err[16] - err[8] + err[0]
+echo "law_err_frac3_units = $&ef3"
+
 * bit 4 segment alone, per side
 let cseg = 2*(cdiff[16] - cdiff[0])
 let gseg = gside[16] - gside[0]
