@@ -625,17 +625,18 @@ def array_sides(values):
 
 def array_rows(P, N, unit_side, cells):
     """Dummy ring around 12 rows of P and N cells; each bit spread over its side's rows from the centre out."""
-    columns = sorted(range(ARRAY_COLUMNS), key=lambda c: (abs(c - (ARRAY_COLUMNS - 1) / 2), c))
+    centred = sorted(range(ARRAY_COLUMNS), key=lambda c: (abs(c - (ARRAY_COLUMNS - 1) / 2), c))
     rows = [[None] * ARRAY_COLUMNS for _ in ARRAY_ROWS]
     for letter, top in (("P", P), ("N", N)):
         mine = sorted((k for k, r in enumerate(ARRAY_ROWS) if r == letter), key=lambda k: (abs(k - (len(ARRAY_ROWS) - 1) / 2), k))
-        fill = {k: 0 for k in mine}
         turn = 0
         for group in cells(letter.lower()):
+            # Groups of four cells or fewer take the columns next to the spine,
+            # because their tracks then stay short and their wiring residue small.
+            columns = range(ARRAY_COLUMNS) if len(group) <= 4 else centred
             for item in group:
                 row = mine[turn % len(mine)]
-                rows[row][columns[fill[row]]] = item
-                fill[row] += 1
+                rows[row][next(c for c in columns if rows[row][c] is None)] = item
                 turn += 1
     plan = [(N, [(unit_side, N)] * (ARRAY_COLUMNS + 2))]
     for k, letter in enumerate(ARRAY_ROWS):
@@ -655,15 +656,18 @@ def cap_array(name, parameters, P, N, T, VSS):
     block = Block(name)
     block.shield = VSS
 
-    # bottom-plate switches
+    # bottom-plate switches, smallest bits nearest the spine
+    # Every bit's channel track runs from the spine to its switch. The small bits
+    # come first, so their wiring residue stays near bit 4's share of its cells.
     switches = []
-    for side in "pn":
-        for k in range(4):
+    for k in range(4):
+        for side in "pn":
             ng = (2, 2, 4, 8)[k]
             b, f, g = n(f"b{side}{k}"), n(f"f{side}{k}"), n(f"g{side}{k}")
             switches += [mos("n", (2 ** k * wsw, 0.45, ng), b, T[k], VSS),
                          mos("n", (2 ** k * wsf, 0.45, ng), f, T[4], g),
                          mos("n", (2 ** k * wsf, 0.45, ng), g, T[k], VSS)]
+    for side in "pn":
         switches.append(mos("n", (16.3 * wsw, 0.45, 16), n(f"b{side}4"), T[4], VSS))
     block.mos_row("n", [(VSS, switches)])
 

@@ -98,6 +98,8 @@ echo "step_max_pct = $&step_max"
 echo "step_min_pct = $&step_min"
 
 * error against the law, in units
+* The unit is taken from the measured span (code 0 to 31, 38.14 units), so
+* that the MIM corner, which scales every cell alike, leaves the law's shape.
 let ideal = vector(32)
 let k = 0
 while k < 32
@@ -106,7 +108,9 @@ while k < 32
   let ideal[k] = fixed + n*(1 + 0.456*b4) + 16.3*b4
   let k = k + 1
 end
-let err = cdiff/unit - ideal
+let scale = (cdiff[31] - cdiff[0])/(unit*(ideal[31] - ideal[0]))
+echo "law_unit_scale = $&scale"
+let err = cdiff/(unit*scale) - ideal
 let err_max = vecmax(abs(err))
 let errstep = vector(31)
 let k = 0
