@@ -198,7 +198,7 @@ def riser(cell, x, y, net, kind, track):
     if kind == "m1":
         rect(cell, "m2", x - RISER / 2, y - 0.145, x + RISER / 2, track + 0.145)
     elif kind == "m5":
-        rect(cell, "m5", x - 0.2, min(y, track - 0.2), x + 0.2, track + 0.2)
+        rect(cell, "m5", x - 0.2, min(y, track - 0.2), x + 0.2, max(y, track + 0.2))
     else:
         rect(cell, "tm1", x - 0.82, min(y, track - 0.63), x + 0.82, track + 0.63)
     stack(cell, x, track, kind)
@@ -212,15 +212,28 @@ class Block:
         self.name = name
         self.tracks = []          # (net, y, x_low, x_high)
         self.y = 0.0
+        self.shield = None        # net of the shield tracks between switched nets
 
     def channel(self, pins, base):
         order = []
         for x, y, net, kind in sorted(pins):
             if net not in order:
                 order.append(net)
-        levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
-        self.route(pins, levels)
-        return base + SPACED * len(order)
+        if self.shield is None:
+            levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
+            self.route(pins, levels)
+            return base + SPACED * len(order)
+
+        # shield tracks between all others, on the finer pitch
+        nets = [net for net in order if net != self.shield]
+        order = [self.shield] + [net for pair in zip(nets, [self.shield] * len(nets)) for net in pair]
+        levels = {net: snap(base + PITCH / 2 + PITCH * k) for k, net in enumerate(order) if net != self.shield}
+        shields = [snap(base + PITCH / 2 + PITCH * k) for k, net in enumerate(order) if net == self.shield]
+        self.route([pin for pin in pins if pin[2] != self.shield], levels)
+        right = max(x for x, *_ in pins)
+        self.route([pin for pin in pins if pin[2] == self.shield], {self.shield: shields[0]})
+        self.tracks += [(self.shield, level, right, right) for level in shields[1:]]
+        return base + PITCH * len(order)
 
     def route(self, pins, levels):
         reach = {}
@@ -279,24 +292,37 @@ class Block:
         """rows: [(row net, [(cell side, bottom net)])]. One TopMetal1 stripe joins the top
         plates of a row and drops to the row net's track at its left end. Each bottom plate
         drops to its own net's track, which runs under the row."""
-        cell = self.cell
+        cell, shield = self.cell, self.shield
         for row_net, slots in rows:
             centre = snap(self.y + pitch / 2)
             # The row net's track has two free tracks on either side, so the top plate
-            # couples little to the bottom-plate nets beside it.
-            others = [net for net in dict.fromkeys(net for _, net in slots) if net != row_net]
-            order = others[:len(others) // 2] + [None, None, row_net, None, None] + others[len(others) // 2:]
+            # couples little to the bottom-plate nets beside it. A shield track lies
+            # between the tracks of two bottom-plate nets, because a floating bit
+            # would otherwise couple to its neighbours along the whole row.
+            # The fixed cells, which are the smallest, drop to the shield net's track
+            # next to the centre.
+            others = [net for net in dict.fromkeys(net for _, net in slots) if net not in (row_net, shield)]
+            lower, upper = others[:len(others) // 2], others[len(others) // 2:]
+            if shield in (net for _, net in slots):
+                upper = [shield] + upper
+            order = []
+            for net in lower + [None, None, row_net, None, None] + upper:
+                if shield and order and net not in (None, row_net, shield) and order[-1] not in (None, row_net, shield, ""):
+                    order.append("")
+                order.append(net)
             levels = {net: snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net}
+            shields = [snap(centre + (k - (len(order) - 1) / 2) * PITCH) for k, net in enumerate(order) if net == ""]
             pins, right = [], 0.0
             for column, (side, net) in enumerate(slots):
                 device = pcell("cmim", w=um(side), l=um(side))
                 x = 1.5 + column * pitch + (pitch - snap(side)) / 2
                 place(cell, device, x, centre - snap(side) / 2)
                 right = x + boxes(device, "tm1")[0].right
-                pins.append((x + snap(side) / 2, levels[net], net, "m5"))
+                pins.append((x + snap(side) / 2, centre, net, "m5"))
             rect(cell, "tm1", -0.2, centre - STRIPE / 2, right, centre + STRIPE / 2)
             pins.append((0.62, levels[row_net], row_net, "tm1"))
             self.route(pins, levels)
+            self.tracks += [(shield, level, right, right) for level in shields]
             self.y += pitch
         self.y += ROW_GAP
 
@@ -323,6 +349,16 @@ def finish(block):
     external = {net for net, *_ in block.tracks if not net.startswith(block.name + ".")}
     local = [net for net in dict.fromkeys(net for net, *_ in block.tracks) if counts[net] > 1 and net not in external]
     places = spine(block.cell, block.tracks, local, -1.0, SPACED)
+
+    # shield trunks between the local ones, tied to every shield track that they cross
+    if block.shield and len(local) > 1:
+        levels = [y for net, y, *_ in block.tracks]
+        ties = [y for net, y, *_ in block.tracks if net == block.shield]
+        for k in range(len(local) - 1):
+            x = -1.0 - SPACED * (k + 0.5)
+            rect(block.cell, "m4", x - TRACK / 2, min(levels) - 0.145, x + TRACK / 2, max(levels) + 0.145)
+            for y in ties:
+                square(block.cell, "via3", x, y, VIA)
     edge = -1.0 - SPACED * len(local) - 0.5
     leaving = []
     for net, y, low, high in block.tracks:
@@ -552,43 +588,56 @@ def spice_number(text):
     return float(match[1]) * scale[match[2]]
 
 
-def array_instance(name):
+def array_parameters(name):
+    """The instance's parameters as written in biquad.spice, in their order."""
     text = open(os.path.join(ROOT, "spice", "biquad.spice")).read()
-    match = re.search(rf"^{name}\s.*\bcap_array\s+unit=(\S+)\s+fixed=(\S+)", text, re.M | re.I)
-    return spice_number(match[1]), spice_number(match[2])
+    match = re.search(rf"^{name}\s.*?\bcap_array\s+(.*)$", text, re.M | re.I)
+    return dict(re.findall(r"(\w+)=(\S+)", match[1]))
 
 
-def array_sides(unit, fixed):
-    """Sides in um of the unit, fractional, trim and fixed cells."""
+def array_values(parameters):
+    """unit, fixed and the residues: cap_array's defaults, then the instance's own."""
     text = open(os.path.join(ROOT, "spice", "cap_array.spice")).read()
-    ku, kf0, kf1 = (spice_number(re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.M)[1]) for key in ("ku", "kf0", "kf1"))
+    header = re.search(r"^\.subckt\s+cap_array\s+(.*(?:\n\+.*)*)", text, re.M | re.I)[1]
+    values = dict(re.findall(r"(\w+)=(\S+)", header))
+    values.update(parameters)
+    return {key: spice_number(value) for key, value in values.items()}
+
+
+def array_sides(values):
+    """Sides in um of each bit's unit and fractional cells, the trim cell and the fixed cells."""
+    unit, fixed, ku, kf0, kf1 = (values[key] for key in ("unit", "fixed", "ku", "kf0", "kf1"))
+    wu = [values[f"wu{k}"] for k in range(5)]
+    wf = [values[f"wf{k}"] for k in range(4)]
     cu = 2 * unit
     cfr = 0.456 * cu
-    cus = (cu + math.sqrt(cu * cu + 4 * cu * ku * cu)) / 2
-    cfs = (cfr + math.sqrt(cfr * cfr + 4 * cfr * kf1 * cu)) / 2
-    rf0 = cfs * kf0 * cu / (cfs + kf0 * cu)
-    target = 16.3 * cu - 15 * (cfs - cfr - rf0)
-    crg = 16.3 * ku * cu
+    cus = [(cu + math.sqrt(cu * cu + 4 * cu * (ku + w) * cu)) / 2 for w in wu]
+    cfs = [(cfr + math.sqrt(cfr * cfr + 4 * cfr * (kf1 + w) * cu)) / 2 for w in wf]
+    rf0 = [c * (kf0 + w) * cu / (c + (kf0 + w) * cu) for c, w in zip(cfs, wf)]
+    target = 16.3 * cu - sum(2 ** k * (cfs[k] - cfr - rf0[k]) for k in range(4))
+    crg = 16.3 * (ku + wu[4]) * cu
     cg = (target + math.sqrt(target * target + 4 * target * crg)) / 2
-    ctr = cg - BIT4_UNITS * cus
-    cfx = (fixed * cu - 15 * (cus - cu) - 15 * rf0 - (cg - target)) / FIXED_CELLS
+    ctr = cg - BIT4_UNITS * cus[4]
+    off = sum(2 ** k * (cus[k] - cu + rf0[k]) for k in range(4)) + cg - target
+    cfx = (fixed * cu - off) / FIXED_CELLS
     side = lambda c: (math.sqrt(16 * 40e-12 ** 2 + 4 * 1.5e-3 * c) - 4 * 40e-12) / (2 * 1.5e-3) * 1e6
-    return side(cus), side(cfs), side(ctr), side(cfx)
+    return [side(c) for c in cus], [side(c) for c in cfs], side(ctr), side(cfx)
 
 
 def array_rows(P, N, unit_side, cells):
     """Dummy ring around 12 rows of P and N cells; each bit spread over its side's rows from the centre out."""
-    columns = sorted(range(ARRAY_COLUMNS), key=lambda c: (abs(c - (ARRAY_COLUMNS - 1) / 2), c))
+    centred = sorted(range(ARRAY_COLUMNS), key=lambda c: (abs(c - (ARRAY_COLUMNS - 1) / 2), c))
     rows = [[None] * ARRAY_COLUMNS for _ in ARRAY_ROWS]
     for letter, top in (("P", P), ("N", N)):
         mine = sorted((k for k, r in enumerate(ARRAY_ROWS) if r == letter), key=lambda k: (abs(k - (len(ARRAY_ROWS) - 1) / 2), k))
-        fill = {k: 0 for k in mine}
         turn = 0
         for group in cells(letter.lower()):
+            # Groups of four cells or fewer take the columns next to the spine,
+            # because their tracks then stay short and their wiring residue small.
+            columns = range(ARRAY_COLUMNS) if len(group) <= 4 else centred
             for item in group:
                 row = mine[turn % len(mine)]
-                rows[row][columns[fill[row]]] = item
-                fill[row] += 1
+                rows[row][next(c for c in columns if rows[row][c] is None)] = item
                 turn += 1
     plan = [(N, [(unit_side, N)] * (ARRAY_COLUMNS + 2))]
     for k, letter in enumerate(ARRAY_ROWS):
@@ -598,32 +647,38 @@ def array_rows(P, N, unit_side, cells):
     return plan
 
 
-def cap_array(name, unit, fixed, P, N, T, VSS):
+def cap_array(name, parameters, P, N, T, VSS):
     n = lambda net: f"{name}.{net}"
-    su, sx, st, sf = array_sides(unit, fixed)
+    values = array_values(parameters)
+    unit = values["unit"]
+    su, sx, st, sf = array_sides(values)
     wsw = 8 * unit / 72e-15
     wsf = 0.456 * wsw
     block = Block(name)
+    block.shield = VSS
 
-    # bottom-plate switches
+    # bottom-plate switches, smallest bits nearest the spine
+    # Every bit's channel track runs from the spine to its switch. The small bits
+    # come first, so their wiring residue stays near bit 4's share of its cells.
     switches = []
-    for side in "pn":
-        for k in range(4):
+    for k in range(4):
+        for side in "pn":
             ng = (2, 2, 4, 8)[k]
             b, f, g = n(f"b{side}{k}"), n(f"f{side}{k}"), n(f"g{side}{k}")
             switches += [mos("n", (2 ** k * wsw, 0.45, ng), b, T[k], VSS),
                          mos("n", (2 ** k * wsf, 0.45, ng), f, T[4], g),
                          mos("n", (2 ** k * wsf, 0.45, ng), g, T[k], VSS)]
+    for side in "pn":
         switches.append(mos("n", (16.3 * wsw, 0.45, 16), n(f"b{side}4"), T[4], VSS))
     block.mos_row("n", [(VSS, switches)])
 
     def cells(side):
-        groups = [[(su, n(f"b{side}4"))] * BIT4_UNITS + [(st, n(f"b{side}4"))]]
+        groups = [[(su[4], n(f"b{side}4"))] * BIT4_UNITS + [(st, n(f"b{side}4"))]]
         for k in (3, 2, 1, 0):
-            groups += [[(su, n(f"b{side}{k}"))] * 2 ** k, [(sx, n(f"f{side}{k}"))] * 2 ** k]
+            groups += [[(su[k], n(f"b{side}{k}"))] * 2 ** k, [(sx[k], n(f"f{side}{k}"))] * 2 ** k]
         return groups + [[(sf, VSS)] * FIXED_CELLS]
 
-    block.grid(array_rows(P, N, su, cells), snap(max(su, sf) + 2.2))
+    block.grid(array_rows(P, N, su[4], cells), snap(max(su + [sf]) + 2.2))
     return block
 
 
@@ -665,8 +720,8 @@ def biquad():
                  "g4cp", "g4cn", "VCP", "VCN", "VBP", "VSS")
     cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN")
     cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN")
-    c2 = cap_array("c2", *array_instance("XC2"), "BPP", "BPN", T, "VSS")
-    c3 = cap_array("c3", *array_instance("XC3"), "LPP", "LPN", T, "VSS")
+    c2 = cap_array("c2", array_parameters("XC2"), "BPP", "BPN", T, "VSS")
+    c3 = cap_array("c3", array_parameters("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
     return assemble("biquad", [[g2, g3, g4], [sw, c2, cmbp, c3, cmlp]], PORTS)
@@ -724,20 +779,35 @@ def assemble(name, columns, ports):
 def write(top):
     path = os.path.join(os.path.dirname(GDS), f"{top.name}.gds")
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    options = pya.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(path, options)
+
+
+def array_alone():
+    """XC2's array as a cell of its own, with a schematic that holds XC2's instance line."""
+    parameters = array_parameters("XC2")
+    write(assemble("cap_array_c2", [[cap_array("a", parameters, "P", "N", ARRAY_PORTS[2:7], "VSS")]], ARRAY_PORTS))
+    text = " ".join(f"{key}={value}" for key, value in parameters.items())
+    with open(os.path.join(os.path.dirname(GDS), "cap_array_c2.spice"), "w") as schematic:
+        schematic.write("* cap_array_c2.spice    XC2's trim array alone, written by layout/biquad.py\n\n"
+                        f".subckt cap_array_c2 P N T0 T1 T2 T3 T4 VSS\nXC2 P N T0 T1 T2 T3 T4 VSS cap_array {text}\n"
+                        ".ends cap_array_c2\n")
 
 
 GM_PORTS = "VDDA VSS INAP INAN INBP INBN OUTP OUTN CMC VBC ENA ENB PRE CCBP CCBN VCP VCN VBP PRETAIL".split()
 CMFB_PORTS = "VDDA VSS OUTP OUTN VCM CMC EN VBN".split()
 ARRAY_PORTS = "P N T0 T1 T2 T3 T4 VSS".split()
 
-# One block alone, for its own LVS: klayout ... -rd cell=gm_cell (or cmfb, cap_array)
+# One block alone, for its own LVS: klayout ... -rd cell=gm_cell (or cmfb, cap_array).
+# The biquad's run draws XC2's array alone as well, for its law.
 target = globals().get("cell", "biquad")
 if target == "gm_cell":
     write(assemble("gm_cell", [[gm_cell("g", *GM_PORTS)]], GM_PORTS))
 elif target == "cmfb":
     write(assemble("cmfb", [[cmfb("m", *CMFB_PORTS)]], CMFB_PORTS))
 elif target == "cap_array":
-    write(assemble("cap_array", [[cap_array("a", 72e-15, 35, "P", "N", ARRAY_PORTS[2:7], "VSS")]], ARRAY_PORTS))
+    array_alone()
 else:
     write(biquad())
+    array_alone()
