@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import awake  # noqa: E402
 import measure  # noqa: E402
 import retrim  # noqa: E402
+import settled  # noqa: E402
 import spicerun  # noqa: E402
 import testmode  # noqa: E402
 import trim_search  # noqa: E402
@@ -201,16 +202,75 @@ def test_oscillation_fails_without_periods():
         measure.oscillation_hz(time, np.zeros_like(time), 0)
 
 
+def write_settled(folder, name, plus, minus, vdda=3.3):
+    names = ["v(outp)", "v(outp)", "v(outn)", "v(vdda)"]
+    write_raw(folder / f"{name}_settled.raw", names, [plus, plus, minus, vdda])
+
+
+def tail_record(folder, name, stop, read_at):
+    # 4 mV of common mode and 1.2% of the response left at read_at, decaying over 8 us
+    time = np.linspace(0, stop, int(round(stop / 1e-9)) // 10 + 1)
+    tail = np.exp(-(time - read_at) / 8e-6)
+    common = 1.0 + 0.004 * tail
+    difference = 0.1 * (1 + 0.012 * tail)
+    write_table(folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"],
+                [time, common + difference / 2, common - difference / 2])
+
+
 def test_wake_errors_known_answer(tmp_path):
-    time = np.linspace(0, 11.2e-6, 11201)
-    settle = np.exp(-(time - 1.0e-6) / 0.5e-6) * (time > 1.0e-6)
-    plus = 1.0 + 0.05 - 0.02 * settle
-    minus = 1.0 - 0.05 - 0.02 * settle
-    write_table(tmp_path / "wake.txt", ["time", "v(outp)", "v(outn)"], [time, plus, minus])
+    tail_record(tmp_path, "wake", 11.2e-6, 3e-6)
+    write_settled(tmp_path, "wake", 1.05, 0.95)
     figures = measure.wake_figures(str(tmp_path))
-    assert figures["cm_err_mv"] == pytest.approx(20 * math.exp(-4), rel=0.01)
-    assert figures["settle_err_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["final_diff_mv"] == pytest.approx(100, rel=1e-6)
+    assert figures["cm_err_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["settle_err_pct"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["late_cm_err_mv"] == pytest.approx(4.0 * math.exp(-1), rel=1e-3)
+    assert figures["late_settle_err_pct"] == pytest.approx(1.2 * math.exp(-1), rel=1e-3)
+    assert figures["final_diff_mv"] == pytest.approx(100, rel=1e-9)
+    assert figures["final_cm_v"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_wake_against_a_swapped_settled_point_fails(tmp_path):
+    tail_record(tmp_path, "wake", 11.2e-6, 3e-6)
+    write_settled(tmp_path, "wake", 0.95, 1.05)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+
+
+def test_wake_without_settled_point_fails(tmp_path):
+    tail_record(tmp_path, "wake", 11.2e-6, 3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+    (tmp_path / "wake_settled.raw").write_text("Title: wake\nNo. Variables: 4\nVariables:\n")
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+
+
+def test_settled_point_without_response_or_supply_fails(tmp_path):
+    tail_record(tmp_path, "wake", 11.2e-6, 3e-6)
+    write_settled(tmp_path, "wake", 1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+    write_settled(tmp_path, "wake", 1.05, 0.95, vdda=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+
+
+def test_settled_point_of_another_state_fails(tmp_path):
+    tail_record(tmp_path, "wake", 11.2e-6, 3e-6)
+    write_settled(tmp_path, "wake", 1.09, 0.99)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+
+
+def test_settled_decks():
+    control = ".control\ntran 1n 11.2u 0 1n uic\n.endc\n"
+    assert settled.transient_control(control, "wake").splitlines()[-2:] == ["wrnodev wake_nodes.txt", ".endc"]
+    deck = settled.settled_deck("wake", "R1 a 0 1k\n", "header.spice", "cells.spice", "wake_nodeset.sp")
+    assert deck.index("R1 a 0 1k") < deck.index(".param ramp=0") < deck.index(".include wake_nodeset.sp")
+    assert "write wake_settled.raw v(outp) v(outn) v(vdda)" in deck
+    with pytest.raises(spicerun.RunError):
+        settled.check_converged("wake", ["Warning: source stepping failed", "Note: Transient op started"])
+    settled.check_converged("wake", ["No. of Data Rows : 1"])
 
 
 # ----------------------------------------------------------------------------
@@ -410,21 +470,27 @@ def test_retrim_missing_run_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_startup_errors_known_answer(tmp_path):
-    # ramped state 4 mV high in common mode and 2% high differentially
-    time = np.linspace(0, 31.2e-6, 3121)
+    # ramped state 3 mV high in common mode and 2% high differentially, woken state on the tail
+    time = np.linspace(0, 31.2e-6, 31201)
     woken = time > 21e-6
-    plus = np.where(woken, 1.05, 1.004 + 0.051)
-    minus = np.where(woken, 0.95, 1.004 - 0.051)
-    write_table(tmp_path / "startup.txt", ["time", "v(outp)", "v(outn)"], [time, plus, minus])
+    tail = np.exp(-(time - 23e-6) / 8e-6)
+    common = np.where(woken, 1.0 + 0.004 * tail, 1.003)
+    difference = np.where(woken, 0.1 * (1 + 0.012 * tail), 0.102)
+    write_table(tmp_path / "startup.txt", ["time", "v(outp)", "v(outn)"],
+                [time, common + difference / 2, common - difference / 2])
+    write_settled(tmp_path, "startup", 1.05, 0.95)
     figures = measure.startup_figures(str(tmp_path))
-    assert figures["cm_err_mv"] == pytest.approx(4, rel=1e-6)
+    assert figures["cm_err_mv"] == pytest.approx(3, rel=1e-6)
     assert figures["diff_err_pct"] == pytest.approx(2, rel=1e-6)
-    assert figures["wake_cm_err_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["wake_cm_err_mv"] == pytest.approx(4, rel=1e-3)
+    assert figures["wake_diff_err_pct"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["late_diff_err_pct"] == pytest.approx(1.2 * math.exp(-1), rel=1e-3)
 
 
 def test_startup_without_response_fails(tmp_path):
     time = np.linspace(0, 31.2e-6, 3121)
     write_table(tmp_path / "startup.txt", ["time", "v(outp)", "v(outn)"], [time, 1 + 0 * time, 1 + 0 * time])
+    write_settled(tmp_path, "startup", 1.0, 1.0)
     with pytest.raises(measure.MeasureError):
         measure.startup_figures(str(tmp_path))
 

@@ -237,53 +237,76 @@ def thd_figures(folder):
             "out_peak_mv": 1e3 * amplitudes[0]}
 
 
+# The record's last point must lie this close to the settled point, or the
+# operating point is not the state that the wake-up approaches.
+STATE_CM_MV = 20
+STATE_DIFF_PCT = 5
+
+
+def settled_point(folder, name):
+    """Output common mode and difference of the awake operating point."""
+    point = read_raw_point(os.path.join(folder, f"{name}_settled.raw"))
+    plus = float(column(point, "v(outp)")[0])
+    minus = float(column(point, "v(outn)")[0])
+    if float(column(point, "v(vdda)")[0]) < 2.5:
+        raise MeasureError(f"{name}: the settled point has no analog supply")
+    if abs(plus - minus) < 1e-3:
+        raise MeasureError(f"{name}: no differential response to the held input")
+    return (plus + minus) / 2, plus - minus
+
+
+class Reading:
+    """Output of a transient record against the settled point."""
+
+    def __init__(self, folder, name):
+        table = read_table(os.path.join(folder, f"{name}.txt"))
+        self.time = column(table, "time")
+        plus = column(table, "v(outp)")
+        minus = column(table, "v(outn)")
+        self.common = (plus + minus) / 2
+        self.difference = plus - minus
+        self.settled_cm, self.settled_diff = settled_point(folder, name)
+        end_cm, end_diff = self.errors(self.time[-1])
+        if end_cm > STATE_CM_MV or end_diff > STATE_DIFF_PCT:
+            raise MeasureError(f"{name}: the record ends {end_cm:.3g} mV and {end_diff:.3g}% "
+                               "from the settled point, which is another state")
+
+    def errors(self, instant):
+        """Common-mode error in mV and differential error in %."""
+        common = value_at(self.time, self.common, instant)
+        difference = value_at(self.time, self.difference, instant)
+        return (1e3 * abs(common - self.settled_cm),
+                100 * abs(difference - self.settled_diff) / abs(self.settled_diff))
+
+
 def wake_figures(folder, fall=1.0e-6):
-    table = read_table(os.path.join(folder, "wake.txt"))
-    time = column(table, "time")
-    plus = column(table, "v(outp)")
-    minus = column(table, "v(outn)")
-    common = (plus + minus) / 2
-    difference = plus - minus
-    early = fall + 2e-6
-    final = fall + 10e-6
-    final_difference = value_at(time, difference, final)
-    if abs(final_difference) < 1e-3:
-        raise MeasureError("no differential response to the held input")
-    return {"cm_err_mv": 1e3 * abs(value_at(time, common, early) - value_at(time, common, final)),
-            "settle_err_pct": 100 * abs(value_at(time, difference, early) - final_difference)
-            / abs(final_difference),
-            "final_cm_v": value_at(time, common, final),
-            "final_diff_mv": 1e3 * final_difference}
+    """Output 2 us after PD falls, and at 10 us, against the settled point."""
+    reading = Reading(folder, "wake")
+    cm_err, settle_err = reading.errors(fall + 2e-6)
+    late_cm, late_settle = reading.errors(fall + 10e-6)
+    return {"cm_err_mv": cm_err, "settle_err_pct": settle_err,
+            "late_cm_err_mv": late_cm, "late_settle_err_pct": late_settle,
+            "final_cm_v": reading.settled_cm,
+            "final_diff_mv": 1e3 * reading.settled_diff}
 
 
 def startup_figures(folder, ramp=2e-6, wake=21e-6):
-    """Output after a supply ramp with PD low, against the same output after a wake.
+    """Output after a supply ramp with PD low, and after a wake, against the settled point.
 
-    The ramped state is read 16 us after the ramp ends, the woken state 10 us
-    after PD falls at wake. The 2 us readings after each are printed too.
+    The ramped state is read 16 us after the ramp ends, the woken state
+    2 us and 10 us after PD falls at wake.
     """
-    table = read_table(os.path.join(folder, "startup.txt"))
-    time = column(table, "time")
-    plus = column(table, "v(outp)")
-    minus = column(table, "v(outn)")
-    common = (plus + minus) / 2
-    difference = plus - minus
-    ramped, woken = ramp + 16e-6, wake + 10e-6
-    reference = value_at(time, difference, woken)
-    if abs(reference) < 1e-3:
-        raise MeasureError("no differential response to the held input")
-
-    def errors(instant):
-        return (1e3 * abs(value_at(time, common, instant) - value_at(time, common, woken)),
-                100 * abs(value_at(time, difference, instant) - reference) / abs(reference))
-
-    cm_err, diff_err = errors(ramped)
-    early_cm, early_diff = errors(ramp + 2e-6)
-    wake_cm, wake_diff = errors(wake + 2e-6)
+    reading = Reading(folder, "startup")
+    cm_err, diff_err = reading.errors(ramp + 16e-6)
+    early_cm, early_diff = reading.errors(ramp + 2e-6)
+    wake_cm, wake_diff = reading.errors(wake + 2e-6)
+    late_cm, late_diff = reading.errors(wake + 10e-6)
     return {"cm_err_mv": cm_err, "diff_err_pct": diff_err,
             "early_cm_err_mv": early_cm, "early_diff_err_pct": early_diff,
             "wake_cm_err_mv": wake_cm, "wake_diff_err_pct": wake_diff,
-            "final_cm_v": value_at(time, common, woken)}
+            "late_cm_err_mv": late_cm, "late_diff_err_pct": late_diff,
+            "final_cm_v": reading.settled_cm,
+            "final_diff_mv": 1e3 * reading.settled_diff}
 
 
 def cmfb_figures(folder):
