@@ -4,9 +4,11 @@
 *
 * Diffusion rule for every MOS: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u).
 * Each pulse ends when a VBP mirror current has ramped a cap_cmim up to an
-* inverter threshold. PRE's width includes the time VBP takes to settle
-* after PD falls. The PRE4 ramp is parked at VDDA in power-down, so a wake-up
-* with TEST low gives no PRE4 pulse.
+* inverter threshold. PREN ends first, on the X ramp, which includes the
+* time VBP takes to settle after PD falls. The Z ramp starts when PREN
+* falls and ends PRE, so the filter has a lead of its own to settle before
+* the coupled gates are released. The PRE4 ramp is parked at VDDA in
+* power-down, so a wake-up with TEST low gives no PRE4 pulse.
 
 .subckt wake_timer VDDA VSS PD TEST PRE PRE4 VBP PREN
 
@@ -19,7 +21,7 @@ XITP  testb TEST VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.6
 XITN  testb TEST VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ----------------------------------------------------------------------------
-* PRE ramp
+* PREN ramp
 * ----------------------------------------------------------------------------
 * VBP dips to 1.4 V for about 50 ns as the bias wakes, which ran the ramp
 * 0.4 us short in the filter. 0.5 Mohm and 0.2 pF (100 ns) filter the ramp
@@ -29,9 +31,20 @@ XRFX  VBP   vbpf VSS  rhigh w=0.5u l=36.75u b=4
 XCFX  vbpf  VDDA cap_cmim w=11.5u l=11.5u
 * 2.5 uA from VBP, in 1u fingers like the other small VBP mirrors
 XMRX  rampx vbpf VDDA VDDA sg13_hv_pmos w=2u   l=2u ng=2 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* 1.43 pF
-XCX   rampx VSS  cap_cmim w=30.9u l=30.9u
+* 0.34 pF
+XCX   rampx VSS  cap_cmim w=15u   l=15u
 XRSX  rampx PD   VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* ----------------------------------------------------------------------------
+* PRE ramp
+* ----------------------------------------------------------------------------
+* The ramp is held at VSS in power-down and while PREN is high. The mirror
+* gate has settled by the time PREN falls, so the lead is the ramp alone.
+XMRZ  rampz vbpf VDDA VDDA sg13_hv_pmos w=2u   l=2u ng=2 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* 0.76 pF
+XCZ   rampz VSS  cap_cmim w=22.5u l=22.5u
+XRSZ  rampz PD   VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XRNZ  rampz PREN VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
 * PRE4 ramp
@@ -59,6 +72,10 @@ XDXP  tripxb rampx VDDA VDDA sg13_hv_pmos w=3u l=2u  as=1.02p  ad=1.02p  ps=6.68
 XDXN  tripxb rampx VSS  VSS  sg13_hv_nmos w=1u l=2u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XFBX  rampx tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
+XDZP  tripzb rampz VDDA VDDA sg13_hv_pmos w=3u l=2u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XDZN  tripzb rampz VSS  VSS  sg13_hv_nmos w=1u l=2u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XFBZ  rampz tripzb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
 XDYP  tripyb rampy VDDA VDDA sg13_hv_pmos w=3u l=2u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 XDYN  tripyb rampy VSS  VSS  sg13_hv_nmos w=1u l=2u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XFBY  rampy tripyb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -66,12 +83,12 @@ XFBY  rampy tripyb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.6
 * ----------------------------------------------------------------------------
 * PRE logic
 * ----------------------------------------------------------------------------
-* PRE = pdb and not tripx, as NAND(pdb, tripxb) and an inverter
+* PRE = pdb and not tripz, as NAND(pdb, tripzb) and an inverter
 XPAP1 prex  pdb    VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPAP2 prex  tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPAP2 prex  tripzb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPAN1 prex  pdb    npa  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPAN2 npa   tripxb VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPAK2 npa   tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPAN2 npa   tripzb VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPAK2 npa   tripzb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * output inverter sized for the precharge switches of four cells
 XPOP  PRE   prex   VDDA VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPON  PRE   prex   VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -79,17 +96,16 @@ XPON  PRE   prex   VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u
 * ----------------------------------------------------------------------------
 * Node precharge
 * ----------------------------------------------------------------------------
-* PREN releases the integrator nodes about 0.3 us before PRE ends, so the
-* filter settles to the held input while the coupled gates are still on
-* VBC and the coupling capacitors store the final differential state too.
-* The NMOS-heavy inverter trips near 1.1 V on the same ramp.
-XD2P  trip2b rampx VDDA VDDA sg13_hv_pmos w=1u l=2u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XD2N  trip2b rampx VSS  VSS  sg13_hv_nmos w=6u l=2u  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+* PREN releases the integrator nodes about 0.5 us before PRE ends, so the
+* filter settles to the held input, common mode included, while the coupled
+* gates are still on VBC. The coupling capacitors then store the final
+* state, and no error is left to decay through R_B C_C.
+* PREN = pdb and not tripx
 XNAP1 prenx pdb    VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNAP2 prenx trip2b VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAP2 prenx tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNAN1 prenx pdb    nna  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNAN2 nna   trip2b VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNAK2 nna   trip2b VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAN2 nna   tripxb VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAK2 nna   tripxb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * sized for the six node switches
 XNOP  PREN  prenx  VDDA VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNON  PREN  prenx  VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -9,6 +9,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import settled  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import RunError  # noqa: E402
 
@@ -69,13 +71,30 @@ def benches():
 # Runs
 # ----------------------------------------------------------------------------
 
+def run_filter(folder, title, head):
+    """A whole-filter bench, read against its settled point.
+
+    The header already includes every cell, so the netlist is left empty.
+    """
+    os.makedirs(folder, exist_ok=True)
+    header_path = os.path.join(folder, "header.spice")
+    netlist_path = os.path.join(folder, "cells.spice")
+    with open(header_path, "w") as handle:
+        handle.write(head)
+    with open(netlist_path, "w") as handle:
+        handle.write("* cells come from the header\n")
+    return settled.run_bench(title, folder, header_path, netlist_path)
+
+
 def run_one(crossing, bench):
     name, *corner = crossing
     title = os.path.splitext(os.path.basename(bench))[0]
     folder = os.path.join(OUTPUT, name, title)
     try:
+        if title in FILTER_BENCHES:
+            return name, title, run_filter(folder, title, header(*corner)), ""
         lines = spicerun.run(folder, "run.sp", deck(bench, header(*corner)))
-    except RunError as error:
+    except (RunError, measure.MeasureError) as error:
         return name, title, None, str(error)
     return name, title, spicerun.printed_figures(lines), ""
 
