@@ -33,7 +33,7 @@ The pins of sitka_lpf are listed below. The counter (osc_counter) is the logic p
 
 ## 3 Modes
 
-In power-down the IREF path is open, every bias output sits at its off rail, N1, BP and LP are clamped to VSS and every coupled gate is held at VDDA. When PD falls the bias starts and PRE shorts every coupled gate to VBC. PREN holds N1, BP and LP at VCM until about 0.3 us before PRE ends, so the filter has settled to its input when the coupling capacitors are released. PRE ends 1.0 to 1.3 us after PD falls.
+In power-down the IREF path is open, every bias output sits at its off rail, N1, BP and LP are clamped to VSS and every coupled gate is held at VDDA. When PD falls the bias starts and PRE shorts every coupled gate to VBC. PREN holds N1, BP and LP at VCM until 0.4 to 0.55 us before PRE ends, so the filter has settled to its input, common mode included, when the coupling capacitors are released. PRE ends 0.9 to 1.45 us after PD falls.
 
 In test mode G2's A pair is unbiased, G4's inputs are swapped, G4's coupling plates are parked on VCM and PRE4 holds G4's coupled gates at VBCT, so G4 is a plain reversed follower pair at about 5 uA per side. The biquad then oscillates at its natural frequency with its amplitude set by G4's clipping. ARM rises when TEST is high, PD is low and PRE has ended. It steps a 20 fF cap_cmim on BP+ to start the loop, enables the comparator and releases the counter. The counter skips 16 periods and counts 40 MHz cycles over the next 32 (128 at 10 MHz), then holds COUNT and DONE until TEST falls. TIMEOUT rises if no edge arrives for 2 us.
 
