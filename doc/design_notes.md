@@ -53,3 +53,9 @@ Holding N1, BP and LP at VCM until PRE ended stored a zero differential on every
 ## 13 The trim transient ran four times slower than the filter
 
 The 40 MHz reference, fed to the counter as an analog pulse through a bridge, put a breakpoint on every edge. The trim deck now drives the counter from a digital oscillator (d_osc) and runs at 1 ns steps, about 6 minutes of CPU for one code at typical. Noise crossings while the loop is still at rest also made the first rising edges of LP useless for the frequency, so the oscillation is measured over the last 32 periods before DONE, which are the ones the counter counted.
+
+## 14 The wake-up was read against a value still moving
+
+The wake bench took its final value 10 us after PD fell, but an error stored on the coupled gates recovers through R_B C_C (about 18 us at slow_cold), so the response was still drifting there. Read against the awake operating point, which is solved from hints at the end of the same transient, the response at 2 us was 1.31% off at slow_cold rather than the 0.5% printed. PREN ended only 0.27 us before PRE, and when the coupled gates were released the node common modes were still moving from VCM to the CMFB's own level. The coupling capacitors stored that step. The wake timer now ends PRE on a second ramp that starts when PREN falls, which gives a lead of 0.4 to 0.55 us, and PREN ends earlier on a smaller first ramp. At slow_cold the response at 2 us is then 0.09% from the settled point.
+
+The release of PRE itself still leaves an error. The precharge switches throw their charge onto VBC as they open, VBC jumps by about 180 mV within 2 ns at fast_hot, and the coupled gates keep 3 to 10 mV of it. The response at 2 us is then 0.45% off at typical and 1.09% at fast_hot. A trial with 9.6 pF from VBC to VDDA brought fast_hot to 0.64%, so the cure lies in the bias block or the cell's switches, not in the timer.
