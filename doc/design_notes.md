@@ -61,3 +61,9 @@ Hints taken from a typical run did not bring the awake point at slow_cold, and a
 ## 15 Drawn wiring lowered the natural frequency by a fifth
 
 The first extracted biquad gave 7.6 MHz at code 12 (biquad_f0, typical), against 9.3 MHz for its schematic. The drawn wiring adds 0.82 to 0.86 pF to each side of BP and 1.08 to 1.13 pF to each side of LP, of which 0.16 and 0.19 pF lie between the two sides of a node. Both arrays now have a smaller unit, so that code 12 lands on the 10 MHz cutoff, and a smaller fixed part, so that the wiring takes the place of the fixed capacitance that it replaces and the span and step of the trim law keep their schematic values. C1 in front of the biquad is scaled by the same unit ratio. The array drawing follows the schematic's unit and fixed values, so the layout needs no other edit.
+
+## 16 The wake-up was read against a value still moving
+
+The wake bench took its final value 10 us after PD fell, but an error stored on the coupled gates recovers through R_B C_C (about 18 us at slow_cold), so the response was still drifting there. Read against the awake operating point, which is solved from hints at the end of the same transient, the response at 2 us was 1.31% off at slow_cold rather than the 0.5% printed. PREN ended only 0.27 us before PRE, and when the coupled gates were released the node common modes were still moving from VCM to the CMFB's own level. The coupling capacitors stored that step. The wake timer now ends PRE on a second ramp that starts when PREN falls, which gives a lead of 0.4 to 0.55 us, and PREN ends earlier on a smaller first ramp. At slow_cold the response at 2 us is then 0.09% from the settled point.
+
+The release of PRE itself still leaves an error. The precharge switches throw their charge onto VBC as they open, VBC jumps by about 180 mV within 2 ns at fast_hot, and the coupled gates keep 3 to 10 mV of it. The response at 2 us is then 0.45% off at typical and 1.09% at fast_hot. A trial with 9.6 pF from VBC to VDDA brought fast_hot to 0.64%, so the cure lies in the bias block or the cell's switches, not in the timer.
