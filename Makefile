@@ -3,12 +3,13 @@
 # ============================================================================
 
 CONFIG  ?= signoff/sitka.toml
+FULL    ?= signoff/full/sitka_full.toml
 BENCH   ?= func
 CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending retrim-corners crossings plots results gds layout-plot clean
+.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings plots results gds layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -39,12 +40,31 @@ plots:
 results:
 	$(PYTHON) tools/results_table.py
 
-# the retrim bench at the corners that CI leaves out, one folder each
-RETRIM_CORNERS = slow_cold slow_hot fast_hot
-retrim-corners: gds
-	for corner in $(RETRIM_CORNERS); do \
-		signoff sim $(CONFIG) retrim --corner $$corner --out build/retrim/$$corner || exit 1; \
+# benches that do not fit in CI, one folder a corner
+CORNERS = typical slow_cold slow_hot fast_hot
+trim-corners: gds
+	for corner in $(CORNERS); do \
+		signoff sim $(FULL) trim --corner $$corner --out build/trim/$$corner || exit 1; \
 	done
+
+retrim-corners: gds
+	for corner in $(CORNERS); do \
+		signoff sim $(FULL) retrim --corner $$corner --out build/retrim/$$corner || exit 1; \
+	done
+
+startup-corners: gds
+	for corner in slow_cold fast_hot; do \
+		signoff sim $(FULL) startup --corner $$corner --out build/startup/$$corner || exit 1; \
+	done
+
+testmode-corners: gds
+	for corner in $(CORNERS); do \
+		signoff sim $(FULL) biquad_damping --corner $$corner --out build/damping/$$corner || exit 1; \
+	done
+
+# the whole sign-off, CI's benches and those above
+signoff-full: gds
+	signoff run $(FULL)
 
 # every block bench at the crossings of the ranges, outside CI
 crossings:

@@ -103,7 +103,9 @@ The table lists the findings in the order they were raised.
    * - R10
      - A linear code search needs up to 12 whole-filter transients.
      - minor
-     - Successive approximation, five transients and one neighbour check.
+     - A count at code 12, scaled to every code by the trim law, then the
+       counts of the predicted code and its neighbour, three transients in
+       all (B5 below).
      - trim bench (``trim.transients``)
    * - R11
      - VCM = IREF x rppd spans 0.91 to 1.11 V over corners.
@@ -137,8 +139,9 @@ The table lists the findings in the order they were raised.
        now plain NMOS devices that pull up to 170 uA per side when the CMFB
        drives CMC to its top, and the CMFB's start-up device hands it the
        whole tail once the node rises.
-     - cmfb block bench ``cmfb_startup``; the awake operating point of the
-       ``cmfb`` bench; a whole-filter supply ramp at slow_cold is open
+     - cmfb block bench ``cmfb_startup``; the startup bench, a supply ramp
+       of the whole filter at slow_cold and fast_hot (``startup_cm``,
+       ``startup_settle``)
    * - S3
      - Waking straight into test mode fires the kick while BP is clamped
        and releases the counter while the comparator is off, so TIMEOUT
@@ -147,8 +150,8 @@ The table lists the findings in the order they were raised.
      - One signal (ARM) is high only when TEST is high, PD is low and PRE
        has ended. It steps the kick capacitor, enables the comparator and,
        through a VDDD inverter pair, releases the counter.
-     - mode_logic block bench ``mode_logic_truth``; a whole-filter wake into
-       test mode is open
+     - mode_logic block bench ``mode_logic_truth``; the retrim bench, which
+       wakes the whole filter straight into test mode (``wake_test_count``)
    * - S4
      - The plan did not say how a new count starts after the trim word
        changes. A tester that keeps TEST high reads the first count again
@@ -157,5 +160,89 @@ The table lists the findings in the order they were raised.
      - Each rise of TEST gives exactly one count, and the counter holds
        COUNT and DONE until TEST falls. The tester lowers TEST, writes TRIM
        and raises TEST for every code, as the trim bench does.
-     - trim bench (one transient per code); two successive codes in the
-       counter's self-checking bench are open with that bench
+     - trim bench (one transient per code); the retrim bench
+       (``retrim_count``); two successive codes in the counter's
+       self-checking bench are open with that bench
+
+3 Findings on the first build
+=============================
+
+A review of the first build raised nine further findings (B1 to B9). The
+table gives the fix that the design carries, the bench or row that shows
+it, and its state after the whole sign-off run at commit 8dc9587, on
+the extracted biquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Fix carried
+     - Shown by
+     - State
+   * - B1
+     - Keepers give every node of a switched-off pair a DC path to its
+       rail, the transient benches start from a supply ramp with ``uic``,
+       and the .ac and .noise benches take their hints from the end of a
+       wake-up transient at the same corner and sample. No simulator
+       option is used, and the hint files from the typical run are gone.
+     - every bench at every corner and mismatch sample in ``signoff run``
+     - Fixed on the schematic. On the extracted biquad every bench found
+       its operating point at every corner and sample except the cmfb bench
+       at slow_cold, whose awake point fails with every method there, listed
+   * - B2
+     - A limiter across LP, enabled only in test mode, with its onset on a
+       replica diode. G4 runs 10 uA per side in test mode.
+     - ``biquad_damping``, ``biquad_margin`` (``g4_start_margin``,
+       ``test_amplitude``) and ``limiter_dc``; amplitude and start time
+       from the trim bench
+     - Open on the extracted biquad. On the schematic the limiter held
+       217 to 290 mV with start margins of 1.71 to 3.06. Once drawn, the
+       loop grows with G4 off and the limiter holds 388 to 453 mV (design
+       note 21), listed
+   * - B3
+     - The array units put code 12 at 10.15 MHz on the first drawn
+       biquad.
+     - trimrange (``cutoff_code12_mhz``) and the trim bench (``code``,
+       ``trim_code_margin``)
+     - Open. Code 12 of the extracted filter gives 10.79 MHz at typical,
+       7.9% high, and the search picks code 0 at slow_hot, listed
+   * - B4
+     - Halved flipped-follower sources. Two other changes were tried and
+       not kept.
+     - noise bench at typical and slow_hot, with the device shares
+     - Open after three attempts (design note 18). 35.89 nV/rtHz at
+       slow_hot on the extracted biquad, listed
+   * - B5
+     - The search counts code 12, predicts the code from the trim law and
+       counts it and its neighbour side by side, three transients in all.
+     - ``trim.transients`` (``trim_transients``); CI prints its run time
+     - Fixed in the search, which took three transients at slow_hot. A
+       transient of the extracted filter takes about half an hour, so the
+       search runs outside CI (``make trim-corners``), listed
+   * - B6
+     - The VBC buffer is on while PRE or PRE4 is high, and the PRE4 tail
+       reaches G2's A pair only.
+     - retrim bench (``retrim_count``)
+     - Built. The retrim bench has not yet run to the end on the
+       extracted biquad, listed
+   * - B7
+     - A sink holds VBCT while PRE is high.
+     - retrim bench, woken straight into test mode (``wake_test_count``)
+     - Built. The wake into test mode has not yet run to the end on the
+       extracted biquad, listed
+   * - B8
+     - One cap_cmim instance per drawn unit cell, with each bit's wiring
+       residue fitted on the drawn array.
+     - LVS of the biquad; ``cap_array_law`` on the drawn array alone;
+       trimrange on the extracted biquad
+     - Fixed. The biquad's LVS matches, the drawn array alone steps
+       within 0.14 units of its law, and trimrange on the extracted
+       biquad steps by 2.89% at most
+   * - B9
+     - None needed.
+     - level_shift block bench at the six crossings (crossings record,
+       section 2)
+     - Already handled. The level shifter switched at every crossing and
+       fell within 4.23 ns, with no change
+

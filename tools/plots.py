@@ -40,7 +40,7 @@ def main(run):
     axes.set_ylim(-40, 3)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
-    axes.set_title("Response at typical, schematic (trimrange bench)")
+    axes.set_title("Response at typical, extracted biquad (trimrange bench)")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "response.png"))
 
@@ -58,7 +58,7 @@ def main(run):
     axes.set_ylabel("-3 dB cutoff (MHz)")
     axes.grid(True, linewidth=0.3)
     axes.legend()
-    axes.set_title("Cutoff over the trim word, schematic (trimrange bench)")
+    axes.set_title("Cutoff over the trim word, extracted biquad (trimrange bench)")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "trim_law.png"))
     print("plots: doc/response.png and doc/trim_law.png written")

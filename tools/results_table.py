@@ -31,6 +31,8 @@ def limit_text(row):
 
 def worst(row, values):
     """The value that is furthest on the failing side of the row's bounds."""
+    if "max" in row and "min" in row:
+        return max(values, key=lambda value: max(value - row["max"], row["min"] - value))
     if "max" in row:
         return max(values)
     if "min" in row:
@@ -40,6 +42,21 @@ def worst(row, values):
 
 def holds(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def number(text, path):
+    try:
+        return float(text)
+    except ValueError:
+        raise SystemExit(f"results_table: {path}: unreadable figure {text!r}") from None
+
+
+def netlist_text(config):
+    """Which netlist the figures come from, from the configuration's cells."""
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    if not drawn:
+        return "schematic"
+    return "schematic, " + ", ".join(drawn) + " extracted"
 
 
 def read_values(run, rows):
@@ -57,7 +74,8 @@ def read_values(run, rows):
         folder = os.path.join(spec, bench)
         if not os.path.isdir(folder):
             continue
-        pattern = re.compile(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$")
+        # an echo may print several figures on one line
+        pattern = re.compile(rf"(?:^|\s){re.escape(name)} = (\S*)")
         for where in sorted(os.listdir(folder)):
             if ("_sample_" in where) != bool(row.get("samples")):
                 continue
@@ -67,14 +85,14 @@ def read_values(run, rows):
                 if not os.path.isfile(path):
                     continue
                 with open(path, errors="replace") as handle:
-                    found = [float(match.group(1)) for match in map(pattern.match, handle) if match]
+                    found = [number(match.group(1), path) for match in map(pattern.search, handle) if match]
                 if found:
                     values.setdefault(row["name"], {}).setdefault(corner, []).append(found[-1])
                     break
     return values
 
 
-def table(rows, values, run):
+def table(rows, values, run, netlist="schematic"):
     lines = [f"The figures come from `{run}`, each the worst over its mismatch samples, "
              "on the netlist named in the last column. A blank cell was not measured at that corner "
              "(see signoff/pending).", "",
@@ -103,19 +121,24 @@ def table(rows, values, run):
             status = "met where measured"
         else:
             status = "met"
-        netlist = "schematic" if everything else ""
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {netlist} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {status} | {netlist if everything else ''} |")
     return "\n".join(lines)
 
 
 def main():
     with open(os.path.join(ROOT, "signoff", "sitka.limits.toml"), "rb") as handle:
         rows = tomllib.load(handle)["spec"]
+    with open(os.path.join(ROOT, "signoff", "sitka.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    rows += config.get("spec", [])
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "sitka")
+    commit = sys.argv[2] if len(sys.argv) > 2 else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if not commit:
+        raise SystemExit("results_table: no commit names the run")
     values = read_values(run, rows)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "an uncommitted tree"
-    text = table(rows, values, f"signoff run signoff/sitka.toml at commit {commit}")
+    text = table(rows, values, f"signoff run signoff/sitka.toml at commit {commit}", netlist_text(config))
     block = f"{BEGIN}\n{text}\n{END}"
     for target in TARGETS:
         path = os.path.join(ROOT, target)

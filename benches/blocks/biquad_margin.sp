@@ -46,10 +46,10 @@ foreach g 1 0
     set g_on = "$&g_on"
     meas tran amp_hi max vd from=9u to=10u
     meas tran amp_lo min vd from=9u to=10u
-    meas tran tc1 when vd=0 rise=1 from=9u
-    meas tran tc2 when vd=0 rise=8 from=9u
+    meas tran tc1 when vd=0 rise=1 from=8u
+    meas tran tc2 when vd=0 rise=6 from=8u
     let amp_mv = 1e3*(amp_hi - amp_lo)/2
-    let f_mhz = 7e-6/(tc2 - tc1)
+    let f_mhz = 5e-6/(tc2 - tc1)
     echo "amp_mv = $&amp_mv f_mhz = $&f_mhz"
     meas tran amp_early max vd from=7u to=8u
     let drift_pct = 100*(amp_hi/amp_early - 1)

@@ -19,30 +19,30 @@ INP/INN ---->A  OUT-+--N1------->A  OUT-+--BP------->A  OUT-+--LP----> OUTP/OUTN
 ## 2 Results
 
 <!-- results: written by tools/results_table.py -->
-The figures come from `signoff run signoff/sitka.toml at commit 88971a8`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
+The figures come from `signoff run signoff/sitka.toml at commit 8dc9587`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz | 10.16 |  | 9.943 |  | met where measured | schematic |
-| cutoff_untrimmed | reported | 9.554 |  | 7.717 |  | reported | schematic |
-| osc_tracking | <= 3 % | 1.368 |  | 0.1309 |  | met where measured | schematic |
-| trim_span_down | >= 30 % | 34.41 |  |  |  | met where measured | schematic |
-| trim_span_up | >= 30 % | 31.94 |  |  |  | met where measured | schematic |
-| trim_step | <= 3 % | 2.723 |  |  |  | met where measured | schematic |
-| passband_gain | >= -1 dB, <= 1 dB | -0.07058 |  | -0.09193 | -0.07755 | met where measured | schematic |
-| stopband | >= 24 dB | 29.52 |  | 34.4 | 26.6 | met | schematic |
-| thd | <= -40 dBc | -73.37 |  | -77.52 | -71.61 | met where measured | schematic |
-| thd_mismatch | <= -40 dBc | -59.79 (4 samples) |  |  |  | met where measured | schematic |
-| noise | <= 35 nV/rtHz | 30.54 |  | 35.43 |  | missed | schematic |
-| cell_thd | reported | -68.19 |  |  |  | reported | schematic |
-| follower_thd | reported | -46.7 |  |  |  | reported | schematic |
-| active_power | <= 6.5 mW | 6.307 |  |  |  | met | schematic |
-| powerdown_current | <= 2 uA |  |  |  | 0.01678 | met | schematic |
-| wake_cm | <= 10 mV | 0.1148 |  | 0.4111 | 0.2763 | met where measured | schematic |
-| wake_settle | <= 1 % | 0.008923 |  | 0.2475 | 0.5868 | met where measured | schematic |
-| cmfb_n1_margin | >= 45 deg | 65.43 | 94.46 | 64.94 | 57.44 | met | schematic |
-| cmfb_bp_margin | >= 45 deg | 67.1 | 84.5 | 67.86 | 59.35 | met | schematic |
-| cmfb_lp_margin | >= 45 deg | 83.38 | 158.8 | 82.78 | 66.1 | met | schematic |
+| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  | 12.26 |  | missed | schematic, biquad extracted |
+| cutoff_untrimmed | reported |  |  | 8.957 |  | reported | schematic, biquad extracted |
+| osc_tracking | <= 3 % |  |  | 34.67 |  | missed | schematic, biquad extracted |
+| trim_span_down | >= 30 % | 35.16 | 35.15 |  | 34.96 | met where measured | schematic, biquad extracted |
+| trim_span_up | >= 30 % | 34.42 | 34.09 |  | 32.92 | met where measured | schematic, biquad extracted |
+| trim_step | <= 3 % | 2.894 | 2.876 |  | 2.796 | met where measured | schematic, biquad extracted |
+| passband_gain | >= -1 dB, <= 1 dB | 0.1293 | 0.03982 | 0.04907 | 0.1832 | met | schematic, biquad extracted |
+| stopband | >= 24 dB | 27.23 | 29.22 | 31.5 | 26.4 | met | schematic, biquad extracted |
+| thd | <= -40 dBc | -53.74 | -52.67 | -53.49 | -55.49 | met | schematic, biquad extracted |
+| thd_mismatch | <= -40 dBc | -51.83 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
+| noise | <= 35 nV/rtHz | 31.06 |  | 35.89 |  | missed | schematic, biquad extracted |
+| cell_thd | reported | -67.86 |  |  |  | reported | schematic, biquad extracted |
+| follower_thd | reported | -46.69 |  |  |  | reported | schematic, biquad extracted |
+| active_power | <= 6.5 mW | 6.407 |  |  |  | met | schematic, biquad extracted |
+| powerdown_current | <= 2 uA |  |  |  | 0.03899 | met | schematic, biquad extracted |
+| wake_cm | <= 10 mV | 0.5874 | 0.6391 | 3.168 | 0.3565 | met | schematic, biquad extracted |
+| wake_settle | <= 1 % | 1.254 | 0.5464 | 0.2021 | 2.471 | missed | schematic, biquad extracted |
+| cmfb_n1_margin | >= 45 deg | 67.16 |  | 67.1 | 61.31 | met where measured | schematic, biquad extracted |
+| cmfb_bp_margin | >= 45 deg | 68.91 |  | 69.7 | 61.82 | met where measured | schematic, biquad extracted |
+| cmfb_lp_margin | >= 45 deg | 84.56 |  | 84.2 | 68.75 | met where measured | schematic, biquad extracted |
 | model_cutoff | <= 2 % |  |  |  |  | not measured |  |
 | im3 | <= -50 dBc (stretch) |  |  |  |  | not measured |  |
 | counter_bench | <= 0 |  |  |  |  | not measured |  |
@@ -51,6 +51,14 @@ The figures come from `signoff run signoff/sitka.toml at commit 88971a8`, each t
 | flow_violations | <= 0 |  |  |  |  | not measured |  |
 | flow_setup | >= 0 ns |  |  |  |  | not measured |  |
 | flow_hold | >= 0 ns |  |  |  |  | not measured |  |
+| startup_cm | <= 10 mV |  |  |  |  | not measured |  |
+| startup_settle | <= 1 % |  |  |  |  | not measured |  |
+| wake_test_count | <= 1 |  |  |  |  | not measured |  |
+| retrim_count | <= 1 |  |  |  |  | not measured |  |
+| g4_start_margin | >= 1.5 | -35.07 | 3.748 | 6.646 | -0.01834 | missed | schematic, biquad extracted |
+| test_amplitude | >= 150 mV, <= 300 mV | 430.3 | 452.6 | 387.7 | 405.5 | missed | schematic, biquad extracted |
+| trim_code_margin | >= 3, <= 28 |  |  | 0 |  | missed | schematic, biquad extracted |
+| trim_transients | <= 3 |  |  | 3 |  | met where measured | schematic, biquad extracted |
 <!-- end of results -->
 
 ## 3 Use
@@ -69,7 +77,7 @@ make setup
 make check
 ```
 
-`make bench BENCH=thd CORNER=slow_hot` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make bench BENCH=thd CORNER=slow_hot` runs one bench at one corner, `make signoff` runs the sign-off that CI runs, and `make signoff-full` adds the benches that do not fit in CI.
 
 ## 4 Sign-off
 
@@ -82,8 +90,22 @@ The configurations are listed below.
 | signoff/sitka.toml | the whole filter, with the biquad simulated from its extracted layout and the other blocks from their schematics |
 | signoff/biquad.toml | the drawn biquad with its CMFBs and arrays: DRC, LVS, capacitance extraction, its natural frequency and the planted missing via |
 | signoff/cap_array.toml | one drawn trim array alone: DRC, LVS, extraction and its law |
+| signoff/full/sitka_full.toml | signoff/sitka.toml with the benches that do not fit in CI, outside CI |
 
-CI (`.ci/run`) installs what the project uses, runs `make check`, builds the GDS with `make gds`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Two runs are outside CI because of their length. `make retrim-corners` runs the retrim bench at the three corners other than typical, and `make crossings` runs every block bench at the crossings of the ranges (doc/crossings.md).
+CI (`.ci/run`) installs what the project uses, runs `make check`, builds the GDS with `make gds`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time.
+
+With the biquad extracted, a whole-filter test-mode transient takes about half an hour, so the benches built on them run outside CI from signoff/full/sitka_full.toml, one folder a corner. Their rows stay in signoff/sitka.toml and are listed in `signoff/pending` until they run there again. The targets are listed below.
+
+| Target | Runs |
+|---|---|
+| `make trim-corners` | the tester's trim search (rows cutoff_trimmed, osc_tracking, trim_code_margin, trim_transients) |
+| `make retrim-corners` | the retrim bench, woken into test mode and counted again after a code change (wake_test_count, retrim_count) |
+| `make startup-corners` | the supply-ramp start-up at slow_cold and fast_hot (startup_cm, startup_settle) |
+| `make testmode-corners` | the biquad's damping against amplitude in test mode (reported) |
+| `make signoff-full` | the whole sign-off with all of the above |
+| `make crossings` | every block bench at the crossings of the ranges (doc/crossings.md) |
+
+The trim bench last ran in the whole sign-off at commit 8dc9587, on the extracted biquad. Its first count at code 12 read 174 at typical, 176 at slow_cold, 188 at slow_hot and 171 at fast_hot. At slow_hot the search finished on code 0 (cutoff 12.26 MHz, oscillation 34.7% from it). At the other three corners the second round passed the 100 minutes that the bench then had. The retrim and start-up benches have not yet run to the end on the extracted biquad.
 
 ## 5 Files
 
@@ -96,6 +118,6 @@ The files are laid out as follows.
 | rtl/ | the test-mode counter in SystemVerilog, with its d_cosim wrapper |
 | tools/ | the measurements that the decks' post scripts run, and the tester's trim search |
 | tests/ | the tests of those measurements, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list, with the benches outside CI in signoff/full/ |
 | layout/ | the klayout.db script that draws the biquad, and the script of its picture |
 | doc/ | the datasheet, the design review, the design notes and the crossings record |

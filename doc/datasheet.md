@@ -13,7 +13,7 @@ The design values (differential) are listed below.
 | Gm of one cell at typical | 216 uS |
 | R_S, R_C, C_C, R_B | 3.2 kohm, 1.33 kohm, 3.1 pF, 2.4 Mohm |
 | Branch current I0 | 70 uA |
-| C1, C2, C3 unit (trim law) | 72 fF, 64 fF, 80 fF |
+| C1, C2, C3 unit (trim law) | 68.8 fF, 55.8 fF, 71.8 fF |
 | Output common mode | 1.0 V +/- 0.12 V (IREF x rppd) |
 
 ## 2 Pins
@@ -35,41 +35,47 @@ The pins of sitka_lpf are listed below. The counter (osc_counter) is the logic p
 
 In power-down the IREF path is open, every bias output sits at its off rail, N1, BP and LP are clamped to VSS and every coupled gate is held at VDDA. When PD falls the bias starts and PRE shorts every coupled gate to VBC. PREN holds N1, BP and LP at VCM until 0.4 to 0.55 us before PRE ends, so the filter has settled to its input, common mode included, when the coupling capacitors are released. PRE ends 0.9 to 1.45 us after PD falls.
 
-In test mode G2's A pair is unbiased, G4's inputs are swapped, G4's coupling plates are parked on VCM and PRE4 holds G4's coupled gates at VBCT, so G4 is a plain reversed follower pair at about 5 uA per side. The biquad then oscillates at its natural frequency with its amplitude set by G4's clipping. ARM rises when TEST is high, PD is low and PRE has ended. It steps a 20 fF cap_cmim on BP+ to start the loop, enables the comparator and releases the counter. The counter skips 16 periods and counts 40 MHz cycles over the next 32 (128 at 10 MHz), then holds COUNT and DONE until TEST falls. TIMEOUT rises if no edge arrives for 2 us.
+In test mode G2's A pair is unbiased, G4's inputs are swapped, G4's coupling plates are parked on VCM and PRE4 holds G4's coupled gates at VBCT, so G4 is a plain reversed follower pair at 10 uA per side. A sink holds VBCT while PRE is high, so G4 is biased before the loop starts. The biquad then oscillates at its natural frequency. A limiter across LP, enabled only while TEST is high and the filter is awake, holds the amplitude between 150 and 300 mV at LP, below the loop cells' large-signal region. ARM rises when TEST is high, PD is low and PRE has ended. It steps a 20 fF cap_cmim on BP+ to start the loop, enables the comparator and releases the counter. The counter skips 16 periods and counts 40 MHz cycles over the next 32 (128 at 10 MHz), then holds COUNT and DONE until TEST falls. TIMEOUT rises if no edge arrives for 2 us. When TEST falls, PRE4 keeps G4 and G2's A pair precharged for 1 us and the VBC buffer stays on while PRE or PRE4 is high.
 
 ## 4 Trim procedure
 
-Each rise of TEST gives exactly one count. The tester searches the code by successive approximation, and for every code it lowers TEST, writes TRIM and raises TEST, then reads COUNT once DONE is high. A bit is kept while the count is 128 or less. After five steps the last code and its upper neighbour are compared and the one whose count is nearer 128 is kept, so the search takes at most six counts.
+Each rise of TEST gives exactly one count. For every count the tester lowers TEST, writes TRIM, raises TEST and reads COUNT once DONE is high. The search takes three counts.
+
+1. Count at code 12.
+2. Scale that count to every code with the trim law (the period follows the square root of C2 C3, with each array's fixed part, its unit and the 16.3-unit segment of bit 4), and take the code whose predicted count is nearest 128 and its neighbour across 128.
+3. Count those two codes and keep, of the three counted codes, the one whose count is nearest 128.
+
+The shortest TEST low time is not yet established on the extracted biquad. The retrim bench (`make retrim-corners`) lowers TEST for 0.2, 1 and 3 us between two codes and compares the second count with a fresh count at that code.
 
 ## 5 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/sitka.toml`) on schematics with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet, because neither is built.
+The figures below come from the whole sign-off run at commit 8dc9587 (`signoff run signoff/sitka.toml`), with the biquad simulated from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads. No figure is from the model yet, because it is not built. The trim search, the retrim and the start-up now run outside CI (README, section 4).
 
 <!-- results: written by tools/results_table.py -->
-The figures come from `signoff run signoff/sitka.toml at commit 88971a8`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
+The figures come from `signoff run signoff/sitka.toml at commit 8dc9587`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz | 10.16 |  | 9.943 |  | met where measured | schematic |
-| cutoff_untrimmed | reported | 9.554 |  | 7.717 |  | reported | schematic |
-| osc_tracking | <= 3 % | 1.368 |  | 0.1309 |  | met where measured | schematic |
-| trim_span_down | >= 30 % | 34.41 |  |  |  | met where measured | schematic |
-| trim_span_up | >= 30 % | 31.94 |  |  |  | met where measured | schematic |
-| trim_step | <= 3 % | 2.723 |  |  |  | met where measured | schematic |
-| passband_gain | >= -1 dB, <= 1 dB | -0.07058 |  | -0.09193 | -0.07755 | met where measured | schematic |
-| stopband | >= 24 dB | 29.52 |  | 34.4 | 26.6 | met | schematic |
-| thd | <= -40 dBc | -73.37 |  | -77.52 | -71.61 | met where measured | schematic |
-| thd_mismatch | <= -40 dBc | -59.79 (4 samples) |  |  |  | met where measured | schematic |
-| noise | <= 35 nV/rtHz | 30.54 |  | 35.43 |  | missed | schematic |
-| cell_thd | reported | -68.19 |  |  |  | reported | schematic |
-| follower_thd | reported | -46.7 |  |  |  | reported | schematic |
-| active_power | <= 6.5 mW | 6.307 |  |  |  | met | schematic |
-| powerdown_current | <= 2 uA |  |  |  | 0.01678 | met | schematic |
-| wake_cm | <= 10 mV | 0.1148 |  | 0.4111 | 0.2763 | met where measured | schematic |
-| wake_settle | <= 1 % | 0.008923 |  | 0.2475 | 0.5868 | met where measured | schematic |
-| cmfb_n1_margin | >= 45 deg | 65.43 | 94.46 | 64.94 | 57.44 | met | schematic |
-| cmfb_bp_margin | >= 45 deg | 67.1 | 84.5 | 67.86 | 59.35 | met | schematic |
-| cmfb_lp_margin | >= 45 deg | 83.38 | 158.8 | 82.78 | 66.1 | met | schematic |
+| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  | 12.26 |  | missed | schematic, biquad extracted |
+| cutoff_untrimmed | reported |  |  | 8.957 |  | reported | schematic, biquad extracted |
+| osc_tracking | <= 3 % |  |  | 34.67 |  | missed | schematic, biquad extracted |
+| trim_span_down | >= 30 % | 35.16 | 35.15 |  | 34.96 | met where measured | schematic, biquad extracted |
+| trim_span_up | >= 30 % | 34.42 | 34.09 |  | 32.92 | met where measured | schematic, biquad extracted |
+| trim_step | <= 3 % | 2.894 | 2.876 |  | 2.796 | met where measured | schematic, biquad extracted |
+| passband_gain | >= -1 dB, <= 1 dB | 0.1293 | 0.03982 | 0.04907 | 0.1832 | met | schematic, biquad extracted |
+| stopband | >= 24 dB | 27.23 | 29.22 | 31.5 | 26.4 | met | schematic, biquad extracted |
+| thd | <= -40 dBc | -53.74 | -52.67 | -53.49 | -55.49 | met | schematic, biquad extracted |
+| thd_mismatch | <= -40 dBc | -51.83 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
+| noise | <= 35 nV/rtHz | 31.06 |  | 35.89 |  | missed | schematic, biquad extracted |
+| cell_thd | reported | -67.86 |  |  |  | reported | schematic, biquad extracted |
+| follower_thd | reported | -46.69 |  |  |  | reported | schematic, biquad extracted |
+| active_power | <= 6.5 mW | 6.407 |  |  |  | met | schematic, biquad extracted |
+| powerdown_current | <= 2 uA |  |  |  | 0.03899 | met | schematic, biquad extracted |
+| wake_cm | <= 10 mV | 0.5874 | 0.6391 | 3.168 | 0.3565 | met | schematic, biquad extracted |
+| wake_settle | <= 1 % | 1.254 | 0.5464 | 0.2021 | 2.471 | missed | schematic, biquad extracted |
+| cmfb_n1_margin | >= 45 deg | 67.16 |  | 67.1 | 61.31 | met where measured | schematic, biquad extracted |
+| cmfb_bp_margin | >= 45 deg | 68.91 |  | 69.7 | 61.82 | met where measured | schematic, biquad extracted |
+| cmfb_lp_margin | >= 45 deg | 84.56 |  | 84.2 | 68.75 | met where measured | schematic, biquad extracted |
 | model_cutoff | <= 2 % |  |  |  |  | not measured |  |
 | im3 | <= -50 dBc (stretch) |  |  |  |  | not measured |  |
 | counter_bench | <= 0 |  |  |  |  | not measured |  |
@@ -78,9 +84,17 @@ The figures come from `signoff run signoff/sitka.toml at commit 88971a8`, each t
 | flow_violations | <= 0 |  |  |  |  | not measured |  |
 | flow_setup | >= 0 ns |  |  |  |  | not measured |  |
 | flow_hold | >= 0 ns |  |  |  |  | not measured |  |
+| startup_cm | <= 10 mV |  |  |  |  | not measured |  |
+| startup_settle | <= 1 % |  |  |  |  | not measured |  |
+| wake_test_count | <= 1 |  |  |  |  | not measured |  |
+| retrim_count | <= 1 |  |  |  |  | not measured |  |
+| g4_start_margin | >= 1.5 | -35.07 | 3.748 | 6.646 | -0.01834 | missed | schematic, biquad extracted |
+| test_amplitude | >= 150 mV, <= 300 mV | 430.3 | 452.6 | 387.7 | 405.5 | missed | schematic, biquad extracted |
+| trim_code_margin | >= 3, <= 28 |  |  | 0 |  | missed | schematic, biquad extracted |
+| trim_transients | <= 3 |  |  | 3 |  | met where measured | schematic, biquad extracted |
 <!-- end of results -->
 
-The response at three trim codes and the cutoff over the trim word come from the trimrange bench of the same run (schematic), drawn by tools/plots.py. Corners whose trimrange run did not converge are left out of the second figure.
+The response at three trim codes and the cutoff over the trim word come from the trimrange bench of the same run (extracted biquad), drawn by tools/plots.py. Corners whose trimrange run did not finish are left out of the second figure, which leaves out slow_hot.
 
 ![Response at typical](response.png)
 

@@ -66,4 +66,107 @@ The first extracted biquad gave 7.6 MHz at code 12 (biquad_f0, typical), against
 
 The wake bench took its final value 10 us after PD fell, but an error stored on the coupled gates recovers through R_B C_C (about 18 us at slow_cold), so the response was still drifting there. Read against the awake operating point, which is solved from hints at the end of the same transient, the response at 2 us was 1.31% off at slow_cold rather than the 0.5% printed. PREN ended only 0.27 us before PRE, and when the coupled gates were released the node common modes were still moving from VCM to the CMFB's own level. The coupling capacitors stored that step. The wake timer now ends PRE on a second ramp that starts when PREN falls, which gives a lead of 0.4 to 0.55 us, and PREN ends earlier on a smaller first ramp. At slow_cold the response at 2 us is then 0.09% from the settled point.
 
-The release of PRE itself still leaves an error. The precharge switches throw their charge onto VBC as they open, VBC jumps by about 180 mV within 2 ns at fast_hot, and the coupled gates keep 3 to 10 mV of it. The response at 2 us is then 0.45% off at typical and 1.09% at fast_hot. A trial with 9.6 pF from VBC to VDDA brought fast_hot to 0.64%, so the cure lies in the bias block or the cell's switches, not in the timer.
+The release of PRE itself still left an error. The precharge switches threw their charge onto VBC as they opened, and the coupled gates kept part of it. The response at 2 us was then 0.45% off at typical and 1.09% at fast_hot on the schematic, and a trial with 9.6 pF from VBC to VDDA brought fast_hot to 0.64%. Note 20 gives the trial with narrower switches, which cured the kick, and the common-mode step at the release that it uncovered at slow_cold.
+
+## 17 The test-mode oscillation grew with its amplitude
+
+At fast_hot the test-mode oscillation was not held by G4. LP grew to 1.35 V differential peak within 2 us and ran at 5.2 MHz, so the counts could not trim. G4's MC stayed near 6 uA through the swing, as planned, while G3's MC swung from 0 to about 320 uA. Above a few hundred millivolts the loop cells' own large-signal behaviour adds negative damping, and it grows with the amplitude. With G4 and the limiter off, the biquad's own ring decays at small amplitude and grows between 0.7 and 1.3 V at typical and fast_hot (biquad_damping, schematic). A limiter across LP (spice/limiter.spice) now sets the amplitude in test mode. Its onset follows a replica diode on VCM less a fixed offset, so it tracks process and temperature, and it is enabled only while TEST is high and the filter is awake. G4 runs 10 uA per side in TEST, and a precharge sink holds VBCT while PRE is high, so G4 is biased before ARM kicks the loop. At code 12 the amplitude reads 273 mV at typical, 290 mV at slow_cold, 217 mV at slow_hot and 278 mV at fast_hot, and G4's conductance is 1.71 to 3.06 times the LP losses (biquad_margin, schematic).
+
+## 18 Noise at slow_hot above its limit
+
+The first build read 35.43 nV/rtHz at slow_hot against 35, with the mirror at 29%, R_C at 21%, the follower at 15%, the replica at 12% and R_S at 11% of the noise power. Three changes were tried. Halving the flipped-follower sources (XMFB and XMFR from 2 to 1 um, XMF from 0.6 to 0.3 um) gave 35.30 nV/rtHz at slow_hot and 30.42 at typical, with 6.27 mW of active power, and was kept. Raising R_C three times gave 32.91 nV/rtHz, but the filter's THD fell to -52.5 dBc and the cell's to -48.5 dBc at typical, because MC then carries less of the current that R_S needs, so it was not kept. The two largest shares, the mirror and R_C, are both tied to the cell's current and its linearity, so 33 nV/rtHz at slow_hot needs more current in the branches or a lower-noise mirror, and the power limit of 6.3 mW at typical leaves about 0.6% for it. The row stays open with its best figure of 35.30 nV/rtHz.
+
+## 19 Coupling between drawn bottom plates bent the trim step
+
+On the first drawn arrays the cutoff stepped by 3.71% from code 3 to code 4 (trimrange, typical, extracted biquad), against 2.72% on the schematic. The bottom-plate tracks of different bits ran side by side, so a switched-off bit still coupled to its neighbours (221 fF from one bit of C2 to the other bottom plates), and the wiring residue of each bit was not in proportion to its size. The arrays now have shield tracks between the bottom-plate tracks, in the switch channel and in the spine, each bottom plate rises from the centre of its plate, the fixed cells drop to the shield net, and the small bits sit next to the spine. The residue left on each bit is listed as an instance parameter of the array in spice/biquad.spice (wu0 to wu4, wf0 to wf3), fitted on the extracted array, so the schematic follows the drawing. The drawn array alone then steps within 0.14 units of its law (cap_array_law, typical, extracted).
+
+## 20 The release of PRE kicked VBC
+
+Every enabled precharge switch throws its channel and overlap charge onto VBC as PRE ends. With the 20u switches VBC rose by about 200 mV within 1.5 ns at fast_hot. Each coupled gate was still joined to VBC through its own opening switch and followed by about 24 mV, and its dummy then took back about 14 mV. The gates kept 8 to 11 mV (bias_wake deck in plain ngspice with 1 ns steps, fast_hot, schematic), and the whole filter read 2.47% at 2 us (wake, fast_hot, extracted biquad). With an ideal 1 nF on VBC the gates kept -0.8 mV, so the dummy on the gate side works and the error comes from the kick on VBC alone.
+
+The attempts below ran as variants of the bias_wake deck in plain ngspice at fast_hot (schematic, 1 ns steps, G4 fed through its damping bias select as in the biquad). The gate error is the mean of the twelve enabled gates against VBC, 200 ns after PRE ends.
+
+| Attempt | Gate error (mV) | Kept |
+|---|---|---|
+| 20u switches, as drawn | 9.7 | no |
+| PRE falling in 20, 50 and 100 ns | 10.5, 9.6, 7.9 (single gates up to 18) | no |
+| VBC buffer held 200 ns after PRE | 10.8 | no |
+| half-size dummy on the VBC side, driven by PRE | 8.5 | no |
+| ideal 1 nF from VBC to VDDA | -0.8 | no, reference only |
+| 2u switches with a 1u dummy | 0.71 | no, see below |
+
+A slow PRE edge does not help, because the cell's own gates square it again and the cells then open one after another. A dummy on the VBC side is driven one inverter later than the switch, so it acts after the gate has already followed. Both the charge on VBC and the share that a gate follows through its opening switch scale with the switch width, which the following sweep of the same deck shows.
+
+| Switch / dummy | 20u / 10u | 10u / 5u | 5u / 2.5u | 3u / 1.5u | 2u / 1u | 1u / 0.5u |
+|---|---|---|---|---|---|---|
+| Gate error (mV) | 9.72 | 4.31 | 1.90 | 1.04 | 0.71 | 0.44 |
+
+Without its dummy the 5u switch left 5.05 mV. A 2u switch with a 1u dummy is about 6.9 kohm at slow_cold (operating point, 10 mV across, source at VBC), so C_C settles in about 20 ns. In the bias_wake bench itself (signoff sim, schematic) the final gate error at fast_hot fell from 5.40 to 0.41 mV, and VBC settles 0.47 us after PD falls instead of 0.43 us.
+
+The whole filter gave the following figures with the wake bench (signoff sim, extracted biquad) with the 20u switches of the design and with the 2u trial.
+
+| Corner | wake_settle, 20u (%) | wake_settle, 2u (%) | At 10 us, 2u (%) | wake_cm, 2u (mV) |
+|---|---|---|---|---|
+| fast_hot | 2.47 | 0.079 | 0.025 | 0.008 |
+| typical | 1.25 | 0.487 | 0.361 | 0.515 |
+| slow_cold | 0.546 | 1.56 | 0.957 | 0.647 |
+
+The kick is cured at fast_hot and typical, but slow_cold then misses. A plain ngspice deck taken from the slow_cold wake run (2u switches, 3.4 us, gates saved) shows why. PRE ends 2.43 us into the run, while the LP common mode is still falling from an overshoot after PREN. It is 1.083 V at the release, dips to 1.059 V at 2.6 us and settles at 1.075 V. The gates of the pairs whose coupling plates sit on BP or LP (G2's B pair, G3's A pair and G4's B pair) follow that step and are 11 to 19 mV below VBC at 3.4 us, while G1's and G2's A pair stay within 2.5 mV. The old switches' kick pushed every gate up by about 5 mV at slow_cold (bias_wake deck as above, at slow_cold), which partly offset this error. The common-mode step at the release therefore still needs its own cure (a longer PREN lead at slow_cold or a faster LP loop), and the narrower switches were not kept, because slow_cold then misses and the active power passes its limit (below).
+
+The power bench reads 2.9 to 3.9 us after PD falls, inside the same tail. It gave 6.41 mW at typical with the 20u switches and 6.54 mW with the 2u trial (power, schematic), over the 6.5 mW limit, while the awake operating point, solved from the wake run's hints with 0.6 V on both inputs, draws 6.44 mW (typical, extracted biquad). The power-down current is 0.039 uA at fast_hot with either switch (pd, schematic). In test mode G4's gates are held at VBCT through the same switches. The ring at slow_hot grew by 1.86 a period with the 2u trial and 1.89 with the 20u switches, and settled at 388 mV with either (biquad_margin, extracted biquad). That bench's frequency measure found no eighth rise between 9 and 10 us with either switch, so it gave no row figure. It now times five periods from 8 us.
+
+## 21 The test-mode ring ran far below the cutoff on the extracted biquad
+
+With the biquad simulated from its layout, the test-mode ring at code 12 runs about a quarter below the normal-mode cutoff at every corner. The first count of the trim bench in the sign-off run at commit 8dc9587 read 174 at typical, 171 at fast_hot, 188 at slow_hot and 176 at slow_cold (7.36, 7.49, 6.81 and 7.27 MHz), so the search is driven to codes 0 to 3. The figures below come from plain decks built from the trimrange bench (whole filter, .ac at code 12 from its own awake point) and from biquad_margin and biquad_damping (biquad alone in test mode), all on the extracted biquad with the other blocks from their schematics.
+
+| Figure, code 12 | typical | fast_hot |
+|---|---|---|
+| -3 dB cutoff, whole filter | 10.79 MHz | 12.72 MHz |
+| real pole, fit of N1/IN | 9.52 MHz | 10.90 MHz |
+| natural frequency, fits of LP/N1 | 9.9 to 10.1 MHz | 10.5 to 10.9 MHz |
+| Q, fits of LP/N1 | 1.19 to 1.29 | 1.39 to 1.73 |
+| peak of LP/N1 | 2.5 dB at 7.9 MHz | 3.4 dB at 9.3 MHz |
+| test ring, G4 off, small signal | 10.30 MHz, grows 1.015 a period | 10.78 MHz, grows 1.28 a period |
+| test ring, G4 off, limiter on, settled | | 308 mV, 8.90 MHz |
+| test ring, G4 on, limiter on, settled | 430 mV, below 7.9 MHz | 405 mV, 7.70 MHz |
+| test ring, G4 and limiter off, settled | | 800 mV, 6.15 MHz |
+
+The two fits of LP/N1 differ in whether a lag of the forward path (G2's A pair and G3) is fitted as well, and their spread is the uncertainty of the natural frequency and Q. The schematic biquad at typical gives a Q of 1.12 to 1.13 by the same fits. Amplitudes are differential peaks at LP.
+
+### 21.1 Cause
+
+The ring's frequency falls steeply with its amplitude, and the loop has too little damping of its own to keep the amplitude small. Both come from the cells' current mirror.
+
+The mirror of each follower drain is held by the flipped follower MF, which is biased by 1.25 uA from MFB. Only that current can pull the mirror gate (gn, about 0.3 pF with its 88 fF of drawn wiring) up. By hand that is about 4 V/us, while at 300 mV differential at BP or LP the follower current swings by about 40 uA, which needs the gate to move by about 200 mV at 10 MHz, or 12 V/us. The mirror therefore slews on every rising half-period above about 100 mV, and its lag grows with amplitude. With G4 held off, at fast_hot, the ring falls from 10.78 MHz at small signal to 8.90 MHz at 308 mV, 7.70 MHz at 405 mV and 6.15 MHz at 800 mV.
+
+At small signal the cells also lag more once drawn. The gm_cell_phase block bench gives a lag of 0.75 deg at 10 MHz at typical and 2.5 deg at fast_hot for one schematic cell. A copy of the cell with the extracted capacitance of one drawn B-pair side added from each internal node to VSS lags 2.3 and 5.0 deg. The mirror gate adds 1.1 deg at typical and 1.5 deg at fast_hot, the replica cascode node (cr, 146 fF) 0.4 deg, the coupled gate (gc, 375 fF) 0.25 deg and 3.3% of Gm, and the follower drain (x, 128 fF) 0.15 deg. The follower source's own wiring leads by 0.6 deg. A lag in G2 and G3 takes damping away from the loop in both modes.
+
+- In normal mode it raises the Q, and the third-order -3 dB point moves about 2.3% for each degree of lag per integrator, while the natural frequency hardly moves. The cutoff sits 7 to 9% above the natural frequency at typical and 17 to 21% at fast_hot.
+- In test mode the loop of G2 and G3 grows with G4 held off. Read from the growth, its own negative conductance across LP is about 30 uS at typical and 45 uS at fast_hot, against the 27 uS of the LP load, and G4 adds about 40 uS. The limiter was sized for a loop with no damping of its own, so the ring grows until the cells near their full scale (2 I0 R_S, about 450 mV differential) and the mirror slews.
+
+The real pole sits 4 to 6% below the natural frequency at typical and 0 to 4% above it at fast_hot, and it moves the cutoff by about a third of that offset. C1 is nearly all cap_cmim, while the drawn wiring and the output load, which do not follow the capacitor corner, make up a seventh of C2 and over a quarter of C3. Test mode also takes G4's coupling network off LP (C_C in series with the coupled gate, with the 0.29 pF of its plate wiring, about 0.39 pF differential), which puts the small-signal ring 2 to 4% above the normal-mode natural frequency at typical and within the fits' spread at fast_hot. The other test-mode terms (G2's A pair unbiased, the comparator enabled, the limiter's channel) were not resolved separately by these runs.
+
+### 21.2 Attempts
+
+Each attempt edits every cell of a copy of the extracted netlist (the drawn wiring is left as extracted) and runs the biquad_margin deck and the whole filter's .ac at code 12. None was kept, because each changes the gm_cell that all four cells share, and its noise, THD, layout and trim figures were not run.
+
+| Attempt | Small-signal lag, cell copy, typical / fast_hot | Test ring, G4 and limiter on, fast_hot | Cutoff, fast_hot |
+|---|---|---|---|
+| as drawn | 2.3 / 5.0 deg | 405 mV, 7.70 MHz | 12.72 MHz |
+| A: MF 0.6u, C_S 0.60 pF (20u square) | 0.6 / 2.7 deg | 393 mV, below 7.9 MHz | 12.13 MHz |
+| B: as A, MFB and MFR doubled (2.5 uA) | | 384 mV, 9.84 MHz | |
+| C: MF 1.2u, MFB and MFR at 5 uA, C_S 0.60 pF | | 304 mV, 10.58 MHz | 12.00 MHz |
+
+Attempt A removes much of the small-signal lag and brings the peak of LP/N1 at fast_hot from 3.4 to 2.7 dB (Q 1.23 to 1.35 by the two fits), but leaves the ring where it was. Attempt B, which doubles the current that slews the mirror gate, lifts the limited ring by 28% at almost the same amplitude, which confirms the slew as the main error. Attempt C, at four times the current, lets the loop decay on its own with G4 held off (0.893 a period at 11.14 MHz), so G4 and the limiter set the ring at 304 mV and 10.58 MHz, within 2% of the natural frequency. The cutoff still sits 11.8% above that ring, because the normal-mode Q stays at 1.22 to 1.28 and the real pole at 11.11 MHz (fits of the whole filter's .ac at fast_hot). At typical the same attempt rings at 279 mV and 9.92 MHz, the loop decays 0.785 a period with G4 held off (start margin 2.8), and the cutoff is 10.26 MHz with a Q of 1.06 to 1.11, so the ring sits 3.3% below it, against 32% as drawn (the count of 174 against 10.79 MHz). The sources of attempt C also add about 90 uA to the supply current by hand (0.3 mW, past the 6.5 mW of the active-power row at typical) and noise that was not run.
+
+### 21.3 Open
+
+Tracking within 3% needs a mirror that does not slew at the test amplitude and whose small-signal lag at 10 MHz stays within about 1 deg of its design value over the corners, on the drawn cell. Attempt C shows that this closes most of the gap at fast_hot and leaves the normal-mode Q, which the loop's lag does not explain alone, since the same loop is damped in test mode. G4's damping in normal mode reaches it through the TEST switches and the drawn g4p, g4n, g4cp and g4cn wiring (0.28 to 0.35 pF each), and the B pairs' coupled gates carry more wiring than the A pairs' (0.37 to 0.50 pF against 0.13 to 0.29 pF), which lowers their k. Neither was measured apart. The flipped follower's current (set at 1.25 uA for noise) and the capacitance of the mirror gate are the levers, and the noise row at slow_hot, which is already short, bounds the first. With the loop's own damping small and positive in test mode, G4 and the limiter can set the amplitude in the range that the limiter was sized for. C1 also needs a share of capacitance that, like the wiring, does not follow the capacitor corner, so that the real pole tracks the natural frequency.
+
+## 22 The drawn halves of each cell were not wired alike
+
+The extracted biquad of the whole sign-off run at commit 8dc9587 carries more wiring on the N half of every gm_cell than on the P half. The A pair's coupled gates see 126 to 128 fF against 287 to 292 fF, the B pair's 367 to 375 fF against 495 to 502 fF, the follower sources 99 fF against 149 fF, and LP 1097 fF against 1148 fF. The devices of the two halves are placed as mirror images, but their tracks are assigned in order, so the N nets run longer. On a 3.1 pF C_C the coupled-gate wiring alone divides the input by about 4% on one side and 9% on the other. THD on the extracted biquad is -51.8 to -55.5 dBc at the four corners and five samples, almost all of it second harmonic, against -74.8 dBc on the schematic at typical. The wake-up error at 2 us is 1.25% at typical and 2.47% at fast_hot, against 0.45% and 1.09% on the schematic. Both point to unequal halves, since a step or a signal common to both sides then leaks into the difference, but neither has been rerun with mirrored wiring yet. The fix is to route each half on tracks mirrored about the cell's axis and to compare every P net with its N partner in the extracted netlist.
+
+## 23 The CMFB loop bench lost its operating point at slow_cold once drawn
+
+With the biquad extracted, the cmfb bench's awake operating point at slow_cold fails with dynamic and true gmin stepping, source stepping and the transient operating point, each ending with a timestep too small at the biquad's PDB node (cmfb, slow_cold, run at commit 8dc9587 and again alone). Its hints come from the end of a wake-up transient at the same corner, as for every .ac bench, and trimrange, func and thd find their awake point there, so the trouble lies in the loops that the cmfb bench breaks open with its Tian probes. The cause has not been found. The bench's margins hold at the other three corners (61 to 85 deg), and at slow_cold they were 84 to 159 deg on the schematic.
