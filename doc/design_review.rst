@@ -238,7 +238,8 @@ the extracted biquad.
        trimrange on the extracted biquad
      - Fixed. The biquad's LVS matches, the drawn array alone steps
        within 0.14 units of its law, and trimrange on the extracted
-       biquad steps by 2.89% at most
+       biquad steps by 2.80 to 2.89% at three corners. At slow_hot it
+       steps 3.08% from code 0 to 1 (CI at 7215de8), listed
    * - B9
      - None needed.
      - level_shift block bench at the six crossings (crossings record,

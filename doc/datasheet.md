@@ -49,19 +49,19 @@ The shortest TEST low time is not yet established on the extracted biquad. The r
 
 ## 5 Results
 
-The figures below come from the whole sign-off run at commit 8dc9587 (`signoff run signoff/sitka.toml`), with the biquad simulated from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads. No figure is from the model yet, because it is not built. The trim search, the retrim and the start-up now run outside CI (README, section 4).
+The figures below come from the sign-off run of CI at commit 7215de8 (`signoff run signoff/sitka.toml`), with the biquad simulated from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads. No figure is from the model yet, because it is not built. The trim search, the retrim and the start-up run outside CI, and the trim figures of the last whole run (commit 8dc9587) are given in the README, section 4.
 
 <!-- results: written by tools/results_table.py -->
-The figures come from `signoff run signoff/sitka.toml at commit 8dc9587`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
+The figures come from `signoff run signoff/sitka.toml at commit 7215de8`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  | 12.26 |  | missed | schematic, biquad extracted |
-| cutoff_untrimmed | reported |  |  | 8.957 |  | reported | schematic, biquad extracted |
-| osc_tracking | <= 3 % |  |  | 34.67 |  | missed | schematic, biquad extracted |
-| trim_span_down | >= 30 % | 35.16 | 35.15 |  | 34.96 | met where measured | schematic, biquad extracted |
-| trim_span_up | >= 30 % | 34.42 | 34.09 |  | 32.92 | met where measured | schematic, biquad extracted |
-| trim_step | <= 3 % | 2.894 | 2.876 |  | 2.796 | met where measured | schematic, biquad extracted |
+| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  |  |  | not measured |  |
+| cutoff_untrimmed | reported |  |  |  |  | not measured |  |
+| osc_tracking | <= 3 % |  |  |  |  | not measured |  |
+| trim_span_down | >= 30 % | 35.16 | 35.15 | 36.27 | 34.96 | met | schematic, biquad extracted |
+| trim_span_up | >= 30 % | 34.42 | 34.09 | 36.88 | 32.92 | met | schematic, biquad extracted |
+| trim_step | <= 3 % | 2.894 | 2.876 | 3.08 | 2.796 | missed | schematic, biquad extracted |
 | passband_gain | >= -1 dB, <= 1 dB | 0.1293 | 0.03982 | 0.04907 | 0.1832 | met | schematic, biquad extracted |
 | stopband | >= 24 dB | 27.23 | 29.22 | 31.5 | 26.4 | met | schematic, biquad extracted |
 | thd | <= -40 dBc | -53.74 | -52.67 | -53.49 | -55.49 | met | schematic, biquad extracted |
@@ -90,11 +90,11 @@ The figures come from `signoff run signoff/sitka.toml at commit 8dc9587`, each t
 | retrim_count | <= 1 |  |  |  |  | not measured |  |
 | g4_start_margin | >= 1.5 | -35.07 | 3.748 | 6.646 | -0.01834 | missed | schematic, biquad extracted |
 | test_amplitude | >= 150 mV, <= 300 mV | 430.3 | 452.6 | 387.7 | 405.5 | missed | schematic, biquad extracted |
-| trim_code_margin | >= 3, <= 28 |  |  | 0 |  | missed | schematic, biquad extracted |
-| trim_transients | <= 3 |  |  | 3 |  | met where measured | schematic, biquad extracted |
+| trim_code_margin | >= 3, <= 28 |  |  |  |  | not measured |  |
+| trim_transients | <= 3 |  |  |  |  | not measured |  |
 <!-- end of results -->
 
-The response at three trim codes and the cutoff over the trim word come from the trimrange bench of the same run (extracted biquad), drawn by tools/plots.py. Corners whose trimrange run did not finish are left out of the second figure, which leaves out slow_hot.
+The response at three trim codes and the cutoff over the trim word come from the trimrange bench of the same run (extracted biquad), drawn by tools/plots.py. Corners whose trimrange run did not finish would be left out of the second figure.
 
 ![Response at typical](response.png)
 
