@@ -42,25 +42,20 @@ results:
 
 # benches that do not fit in CI, one folder a corner
 CORNERS = typical slow_cold slow_hot fast_hot
+outside_ci = for corner in $(2); do \
+	signoff sim $(FULL) $(1) --corner $$corner --out build/$(1)/$$corner || exit 1; done
+
 trim-corners: gds
-	for corner in $(CORNERS); do \
-		signoff sim $(FULL) trim --corner $$corner --out build/trim/$$corner || exit 1; \
-	done
+	$(call outside_ci,trim,$(CORNERS))
 
 retrim-corners: gds
-	for corner in $(CORNERS); do \
-		signoff sim $(FULL) retrim --corner $$corner --out build/retrim/$$corner || exit 1; \
-	done
+	$(call outside_ci,retrim,$(CORNERS))
 
 startup-corners: gds
-	for corner in slow_cold fast_hot; do \
-		signoff sim $(FULL) startup --corner $$corner --out build/startup/$$corner || exit 1; \
-	done
+	$(call outside_ci,startup,slow_cold fast_hot)
 
 testmode-corners: gds
-	for corner in $(CORNERS); do \
-		signoff sim $(FULL) biquad_damping --corner $$corner --out build/damping/$$corner || exit 1; \
-	done
+	$(call outside_ci,biquad_damping,$(CORNERS))
 
 # the whole sign-off, CI's benches and those above
 signoff-full: gds

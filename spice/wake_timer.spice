@@ -39,7 +39,7 @@ XRSX  rampx PD   VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.6
 * PRE ramp
 * ----------------------------------------------------------------------------
 * The ramp is held at VSS in power-down and while PREN is high. The mirror
-* gate has settled by the time PREN falls, so the lead is the ramp alone.
+* gate has settled by the time PREN falls, so the time from PREN to PRE is the ramp alone.
 XMRZ  rampz vbpf VDDA VDDA sg13_hv_pmos w=2u   l=2u ng=2 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 * 0.76 pF
 XCZ   rampz VSS  cap_cmim w=22.5u l=22.5u

@@ -170,3 +170,7 @@ The extracted biquad of the whole sign-off run at commit 8dc9587 carries more wi
 ## 23 The CMFB loop bench lost its operating point at slow_cold once drawn
 
 With the biquad extracted, the cmfb bench's awake operating point at slow_cold fails with dynamic and true gmin stepping, source stepping and the transient operating point, each ending with a timestep too small at the biquad's PDB node (cmfb, slow_cold, run at commit 8dc9587 and again alone). Its hints come from the end of a wake-up transient at the same corner, as for every .ac bench, and trimrange, func and thd find their awake point there, so the trouble lies in the loops that the cmfb bench breaks open with its Tian probes. The cause has not been found. The bench's margins hold at the other three corners (61 to 85 deg), and at slow_cold they were 84 to 159 deg on the schematic.
+
+## 24 The top trim step at slow_hot passed its limit once drawn
+
+On the extracted biquad the cutoff steps by 3.08% from code 0 to code 1 at slow_hot, against 3% (trimrange, CI run at commit 7215de8), while the other corners step by 2.80 to 2.89% at most. The slow_hot run had not finished in the earlier whole run, so the miss was first seen there. The step at the top of the word follows the ratio of bit 0's capacitance to the smallest total, and the drawn wiring, which does not follow the capacitor corner, sets that total's fixed share. The cause has not been separated by a run and no fix has been tried yet. The row is listed.
