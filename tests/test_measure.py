@@ -563,3 +563,51 @@ def test_noise_garbled_raw_fails(tmp_path):
     (tmp_path / "noise_devices.raw").write_text("Title: noise\nNo. Variables: 3\nVariables:\n")
     with pytest.raises(measure.MeasureError):
         measure.noise_figures(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Roles of extracted devices
+# ----------------------------------------------------------------------------
+
+def drawn_project(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "top.spice").write_text(".subckt top a b\nXBQ VDDA VSS a b biquad\n.ends top\n")
+    return measure.extracted_roles(os.path.join(CASES, "extracted_cells.spice"), str(tmp_path))
+
+
+def test_extracted_roles_known_answer(tmp_path):
+    roles = drawn_project(tmp_path)["xbq"]
+    expected = {"x0": "mc", "x1": "replica", "x2": "replica", "x3": "follower", "x4": "mirror", "x5": "mirror",
+                "x6": "other", "x7": "cm_control", "x8": "cm_control", "x9": "cmfb", "x10": "r_c", "x11": "r_b",
+                "x12": "mirror", "x13": "r_s", "x14": "other", "x15": "other"}
+    assert roles == expected
+
+
+def test_extracted_roles_either_channel_end():
+    # an extracted device may name its source first
+    assert measure.device_role("sg13_hv_pmos", ["xg1_xan_x", "inan", "xg1_san", "xg1_san"]) == "follower"
+    assert measure.device_role("sg13_hv_pmos", ["xg1_san", "inan", "xg1_xan_x", "xg1_san"]) == "follower"
+    assert measure.device_role("sg13_hv_pmos", ["xg1_xan_rc", "xg1_xan_gc", "xg1_san", "vdda"]) == "mc"
+
+
+def test_noise_shares_of_extracted_devices(tmp_path):
+    drawn = drawn_project(tmp_path)
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_n.xdut.xbq.x3.nsg13_hv_pmos",
+             "onoise_n.xdut.xbq.x10.rrppd", "onoise_n.xdut.xg1.xap.xrc.rrppd"]
+    write_raw(tmp_path / "noise_devices.raw", names, [1e6, 5e-9, 5e-9, 4e-9, 2e-9, 1e-9])
+    totals = measure.noise_device_totals(measure.read_raw_point(str(tmp_path / "noise_devices.raw")))
+    shares = measure.noise_shares(totals, 5e-9, drawn)
+    assert shares["follower"] == pytest.approx(64.0)
+    assert shares["r_c"] == pytest.approx(20.0)
+
+
+def test_extracted_roles_missing_netlist_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.extracted_roles(str(tmp_path / "cells.spice"), str(tmp_path))
+
+
+def test_extracted_roles_garbled_device_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "cells.spice").write_text(".subckt biquad a b\nX0 a b c sg13_hv_nmos w=1u\n.ends biquad\n")
+    with pytest.raises(measure.MeasureError):
+        measure.extracted_roles(str(tmp_path / "cells.spice"), str(tmp_path))

@@ -5,9 +5,12 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class MeasureError(Exception):
@@ -380,28 +383,142 @@ def noise_device_totals(table):
     return totals
 
 
-def noise_role(device):
+def noise_role(device, drawn=None):
     path = device.lower().split(".")
+    for index, part in enumerate(path[:-1]):
+        if drawn and part in drawn:
+            return drawn[part].get(path[index + 1], "other")
     for role, leaves in NOISE_ROLES:
         if any(part in leaves for part in path):
             return role
     return "other"
 
 
-def noise_shares(totals, output_total):
+def noise_shares(totals, output_total, drawn=None):
     """Share of the output noise power by device role, in %."""
     shares = {}
     for device, density in totals.items():
-        role = noise_role(device)
+        role = noise_role(device, drawn)
         shares[role] = shares.get(role, 0.0) + density ** 2
     return {role: 100 * power / output_total ** 2 for role, power in shares.items()}
+
+
+# ----------------------------------------------------------------------------
+# Roles of extracted devices
+# ----------------------------------------------------------------------------
+# An extracted netlist numbers its devices, so the role of each one is read
+# from the nets that it joins. Cell nets are named xg<n>_<net> and side nets
+# xg<n>_x<pair><half>_<net>, as the layout flattens the schematic's names.
+
+CELL_NET = re.compile(r"xg\d_(\w+)$")
+SIDE_NET = re.compile(r"xg\d_x[ab][pn]_(\w+)$")
+FOLLOWER_SOURCES = {"sap", "san", "sbp", "sbn"}
+CONTROL_SOURCES = {"sp", "sn"}
+
+
+def side(net):
+    match = SIDE_NET.match(net)
+    return match.group(1) if match else None
+
+
+def cell(net):
+    match = CELL_NET.match(net) if not SIDE_NET.match(net) else None
+    return match.group(1) if match else None
+
+
+def mos_role(drain, gate, source):
+    ends = {drain, source}
+    sides = {side(net) for net in ends}
+    cells = {cell(net) for net in ends}
+    if side(gate) == "gc":
+        return "replica" if "cr" in sides else "mc"
+    if gate == "vcp" and "cr" in sides:
+        return "replica"
+    if side(gate) is None and "x" in sides and cells & FOLLOWER_SOURCES:
+        return "follower"
+    if side(gate) == "gn" or (gate == "vcn" and "kn" in sides and "gn" not in sides):
+        return "mirror"
+    if gate.startswith("cmc") or (gate in ("vbp", "vcp") and cells & CONTROL_SOURCES):
+        return "cm_control"
+    return "other"
+
+
+def resistor_role(ends):
+    sides = {side(net) for net in ends}
+    cells = {cell(net) for net in ends}
+    if sides & {"rc", "rr"}:
+        return "r_c"
+    if sides >= {"gc", "gm"}:
+        return "r_b"
+    if sides & {"dn1", "dn2"}:
+        return "mirror"
+    if len(cells & FOLLOWER_SOURCES) == 2:
+        return "r_s"
+    return "other"
+
+
+def device_role(model, nets):
+    nets = [net.lower() for net in nets]
+    if any(net.startswith("xcm") for net in nets):
+        return "cmfb"
+    if "mos" in model:
+        if len(nets) != 4:
+            raise MeasureError(f"MOS with {len(nets)} nets")
+        return mos_role(nets[0], nets[1], nets[2])
+    if model.startswith("r"):
+        return resistor_role(set(nets[:2]))
+    return "other"
+
+
+def spice_lines(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing netlist {path}")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    return lines
+
+
+def extracted_roles(cells_path, root):
+    """{instance of an extracted cell: {device: role}}, from the run's cells.spice
+    and the instances of those cells in the project's own netlists."""
+    roles, name = {}, None
+    for line in spice_lines(cells_path):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            if len(fields) < 2:
+                raise MeasureError(f"{cells_path}: .subckt without a name")
+            name = fields[1]
+            roles[name] = {}
+        elif fields[0] == ".ends":
+            name = None
+        elif name and fields[0].startswith("x"):
+            positional = [field for field in fields[1:] if "=" not in field]
+            if len(positional) < 2:
+                raise MeasureError(f"{cells_path}: device {fields[0]} without nets")
+            roles[name][fields[0]] = device_role(positional[-1], positional[:-1])
+    drawn = {}
+    for path in sorted(os.listdir(os.path.join(root, "spice"))):
+        if path.endswith(".spice"):
+            for line in spice_lines(os.path.join(root, "spice", path)):
+                fields = [field for field in line.lower().split() if "=" not in field]
+                if fields[0].startswith("x") and fields[-1] in roles:
+                    drawn[fields[0]] = roles[fields[-1]]
+    return drawn
 
 
 def noise_figures(folder):
     table = read_raw_point(os.path.join(folder, "noise_devices.raw"))
     output = float(np.real(column(table, "onoise_spectrum")[0]))
+    cells_path = os.path.join(folder, "cells.spice")
+    drawn = extracted_roles(cells_path, ROOT) if os.path.isfile(cells_path) else None
     figures = {}
-    for role, share in sorted(noise_shares(noise_device_totals(table), output).items()):
+    for role, share in sorted(noise_shares(noise_device_totals(table), output, drawn).items()):
         figures[f"share_{role}_pct"] = share
     return figures
 
