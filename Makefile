@@ -4,12 +4,13 @@
 
 CONFIG  ?= signoff/sitka.toml
 FULL    ?= signoff/full/sitka_full.toml
+CROSS   ?= signoff/full/sitka_crossings.toml
 BENCH   ?= func
 CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings plots results gds layout-plot clean
+.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings crossings-filter plots results gds layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -64,6 +65,14 @@ signoff-full: gds
 # every block bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# the whole filter's wake-up at the crossings, biquad extracted
+CROSSINGS = fast_hot_low_supply fast_mos_slow_passives_cold fast_mos_slow_passives_hot \
+	slow_mos_fast_passives_cold slow_mos_fast_passives_hot
+crossings-filter: $(addprefix crossing-wake-,slow_cold $(CROSSINGS))
+
+crossing-wake-%: gds
+	signoff sim $(CROSS) wake --corner $* --out build/crossings/wake/$*
 
 # ----------------------------------------------------------------------------
 # Layout

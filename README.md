@@ -104,8 +104,9 @@ With the biquad extracted, a whole-filter test-mode transient takes about half a
 | `make testmode-corners` | the biquad's damping against amplitude in test mode (reported) |
 | `make signoff-full` | the whole sign-off with all of the above |
 | `make crossings` | every block bench at the crossings of the ranges (doc/crossings.md) |
+| `make -k -j3 crossings-filter` | the whole filter's wake-up at the crossings, biquad extracted (signoff/full/sitka_crossings.toml) |
 
-The trim bench last ran in the whole sign-off at commit 8dc9587, on the extracted biquad. Its first count at code 12 read 174 at typical, 176 at slow_cold, 188 at slow_hot and 171 at fast_hot. At slow_hot the search finished on code 0 (cutoff 12.26 MHz, oscillation 34.7% from it). At the other three corners the second round passed the 100 minutes that the bench then had. The retrim and start-up benches have not yet run to the end on the extracted biquad.
+The trim bench last ran in the whole sign-off at commit 8dc9587, on the extracted biquad. Its first count at code 12 read 174 at typical, 176 at slow_cold, 188 at slow_hot and 171 at fast_hot. At slow_hot the search finished on code 0 (cutoff 12.26 MHz, oscillation 34.7% from it). At the other three corners the second round passed the 100 minutes that the bench then had. The start-up bench ran at commit 0969f1f on the extracted biquad (`make startup-corners`). At 16 us after the supply ramp, the output common mode was 0.88 mV from its settled value at slow_cold and 121 mV at fast_hot, and the response 3.75% and 134.5% from it, because the wake timer ends PRE while VDDA is still rising (design note 25). After the bench's PD pulse the response was 0.099% and 2.34% from its settled value 2 us after PD fell. PD must therefore be held high while VDDA rises.
 
 ## 5 Files
 

@@ -174,3 +174,21 @@ With the biquad extracted, the cmfb bench's awake operating point at slow_cold f
 ## 24 The top trim step at slow_hot passed its limit once drawn
 
 On the extracted biquad the cutoff steps by 3.08% from code 0 to code 1 at slow_hot, against 3% (trimrange, CI run at commit 7215de8), while the other corners step by 2.80 to 2.89% at most. The slow_hot run had not finished in the earlier whole run, so the miss was first seen there. The step at the top of the word follows the ratio of bit 0's capacitance to the smallest total, and the drawn wiring, which does not follow the capacitor corner, sets that total's fixed share. The cause has not been separated by a run and no fix has been tried yet. The row is listed.
+
+## 25 A supply ramp with PD low releases the coupled gates before VDDA is up
+
+The start-up bench (supplies rising over 2 us with PD low, read 16 us after the ramp, then PD high at 20 us and low at 21 us) ran at commit 0969f1f on the extracted biquad (`make startup-corners`, folders build/startup/slow_cold and build/startup/fast_hot).
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| common-mode error 16 us after the ramp (startup_cm) | 0.88 mV | 121 mV |
+| response error 16 us after the ramp (startup_settle) | 3.75% | 134.5% |
+| response error 2 us after the ramp | 4.94% | 84.1% |
+| response error 2 us after PD falls at 21 us | 0.099% | 2.34% |
+| response error 10 us after PD falls at 21 us | 0.027% | 0.40% |
+
+After the PD pulse the filter reaches its normal state as in the wake bench. After the ramp alone it does not. At fast_hot the output common mode swings between 1.09 and 2.21 V for 16 us, and at slow_cold the response is still drifting.
+
+The cause is the wake timer, which runs its sequence while VDDA is still rising. Plain decks of the start-up bench with the biquad from its schematic (build/diag/startup_sc and startup_fh, same corner headers) show PREN and PRE from 0.83 to 1.10 us and 0.83 to 1.34 us at fast_hot, while VDDA is still at 2.4 V, and 1.00 to 1.79 us and 1.00 to 2.26 us at slow_cold, where VDDA reaches 3.0 V at 2.0 us and VBC is still 45 mV short of its final value when PRE ends. VBC is a diode drop below VDDA, and the coupled gates keep the voltage that they had when PRE ended, since C_C holds them to nodes whose common mode is fixed against VSS. As VDDA rises further, each MC's gate-source voltage grows by the same step. At fast_hot N1 rose to 2.9 V and the coupled gates of G2's A pair to 3.64 V, above VDDA, and they then return through R_B C_C (8 to 18 us). Any later step of VDDA acts on the coupled gates in the same way, which the low-frequency supply rejection of the cell does not cover.
+
+A slew detector on VDDA that holds the filter in power-down while the supply rises was considered and not built. To catch the bench's 2 us ramp its time constant must be about 3 us, and it would then hold every bench whose PD falls 0.5 us after a 0.5 us ramp for about 4 us. A detector that mirrors the capacitor's current into a resistor releases as soon as the ramp ends, but it also responds to supply ripple in normal operation (a 50 mV ripple at 10 MHz has the slope of the bench's ramp), so it would need a latch that arms it only until the first wake-up. A level detector below the 3.0 V minimum supply releases while a 3.6 V supply is still rising. None of these is a cure as it stands, and the rows startup_cm and startup_settle stay listed. Until a power-on hold that waits for VDDA to settle is designed, PD must be held high while VDDA rises, and a wake-up then gives the wake bench's figures.
