@@ -12,6 +12,11 @@
 * open here, so their bench sources need no compliance clamp. With ramp = 1
 * the supplies rise from zero and PRE stores the coupled gates, as in a
 * wake-up; the loop gains are taken with ramp = 0 from the end of that run.
+* As in the filter, PREN holds N1, BP and LP at VCM until 0.5 us before PRE
+* ends. Left free, LP's common mode moved after PRE and G4's B pair kept
+* 0.38 V of it on its coupled gates at the end of the start-up at slow_cold
+* (R_B C_C is about 18 us there), and the awake point did not converge from
+* that state.
 
 .param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
 .param vinj=1 iinj=0 tramp=0.5u
@@ -19,6 +24,7 @@
 VDDA vdda 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 VPDB pdb  0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 VPRE pre  0 pwl(0 0 {tramp} {vdd*ramp} 1.5u {vdd*ramp} 1.501u 0)
+VPREN pren 0 pwl(0 0 {tramp} {vdd*ramp} 1.0u {vdd*ramp} 1.001u 0)
 VOFF off  0 0
 VT0 t0 0 {vdd*bit0}
 VT1 t1 0 {vdd*bit1}
@@ -38,6 +44,8 @@ XCM1 vdda 0 n1p n1n vcm1 x1 pdb vbn1 cmfb
 XC1 n1p n1n t0 t1 t2 t3 t4 0 cap_array unit=72f fixed=35
 CW1P n1p 0 80f
 CW1N n1n 0 80f
+XPN1P n1p pren vcm1 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPN1N n1n pren vcm1 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VPROBE1 x1 y1 dc 0 ac {vinj}
 IINJ1 0 x1 dc 0 ac {iinj}
 
@@ -52,6 +60,8 @@ XC2 bpp bpn t0 t1 t2 t3 t4 0 cap_array unit=64f fixed=35
 XCK bpp off cap_cmim w=3.65u l=3.65u
 CW2P bpp 0 80f
 CW2N bpn 0 80f
+XPBPP bpp pren vcm2 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPBPN bpn pren vcm2 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VPROBE2 x2 y2 dc 0 ac {vinj}
 IINJ2 0 x2 dc 0 ac {iinj}
 
@@ -72,6 +82,8 @@ RLP lpp rest 20k
 RLN lpn rest 20k
 CW3P lpp 0 90f
 CW3N lpn 0 90f
+XPLPP lpp pren vcm3 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPLPN lpn pren vcm3 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VPROBE3 x3 y3 dc 0 ac {vinj}
 IINJ3 0 x3 dc 0 ac {iinj}
 
