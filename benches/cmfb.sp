@@ -12,11 +12,10 @@
 * open here, so their bench sources need no compliance clamp. With ramp = 1
 * the supplies rise from zero and PRE stores the coupled gates, as in a
 * wake-up; the loop gains are taken with ramp = 0 from the end of that run.
-* As in the filter, PREN holds N1, BP and LP at VCM until 0.5 us before PRE
-* ends. Left free, LP's common mode moved after PRE and G4's B pair kept
-* 0.38 V of it on its coupled gates at the end of the start-up at slow_cold
-* (R_B C_C is about 18 us there), and the awake point did not converge from
-* that state.
+* PREN holds N1, BP and LP at VCM until 0.5 us before PRE ends, as in the
+* filter. Left free, LP's common-mode error was stored on G4's B pair, whose
+* coupling plates sit on LP, and at slow_cold R_B C_C had not removed it when
+* the hints were taken, so the awake point did not converge.
 
 .param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
 .param vinj=1 iinj=0 tramp=0.5u

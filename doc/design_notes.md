@@ -169,8 +169,53 @@ The extracted biquad of the whole sign-off run at commit 8dc9587 carries more wi
 
 ## 23 The CMFB loop bench lost its operating point at slow_cold once drawn
 
-With the biquad extracted, the cmfb bench's awake operating point at slow_cold fails with dynamic and true gmin stepping, source stepping and the transient operating point, each ending with a timestep too small at the biquad's PDB node (cmfb, slow_cold, run at commit 8dc9587 and again alone). Its hints come from the end of a wake-up transient at the same corner, as for every .ac bench, and trimrange, func and thd find their awake point there, so the trouble lies in the loops that the cmfb bench breaks open with its Tian probes. The cause has not been found. The bench's margins hold at the other three corners (61 to 85 deg), and at slow_cold they were 84 to 159 deg on the schematic.
+With the biquad extracted, the cmfb bench's awake operating point at slow_cold failed with dynamic and true gmin stepping, source stepping and the transient operating point, the last ending with a timestep too small at xb1.pdb, the PD inverter of the N1 loop's bias block (cmfb, slow_cold, run at commit 8dc9587 and again at 0969f1f). The bench builds its three loops from the schematic blocks and never instantiates the biquad, so the drawing had no part in it. The same awake deck without the extracted netlist failed the same way.
+
+### 23.1 Cause
+
+The hints were not a settled state. At the end of the start-up (11 us), G4's B pair had its coupled gates at 1.559 V while the VBC end of R_B sat at 1.939 V. R_B C_C is about 18 us at slow_cold, so 0.38 V was still stored there. In that state the pair's MC carried 210 uA per side instead of 78 uA and its mirror gate sat at 2.83 V instead of 1.37 V (the same pair in the trimrange start-up of the filter at slow_cold), and LP's common mode was 1.155 V against 1.074 V at the settled point. None of the four solvers got from there to the operating point. The bench left N1, BP and LP free during PRE, while the filter holds them at VCM through PREN until 0.4 to 0.55 us before PRE ends (notes 12 and 16). G4's B pair has its coupling plates on LP, so it stored LP's common-mode error when PRE fell. The same gates held 0.09 to 0.14 V at the other three corners in the CI run at commit 7215de8, and there the solver still converged.
+
+### 23.2 Attempts
+
+Two changes were tried on a copy of the awake deck and not kept, since the operating point still failed with both. One gave each bench reference source the fixture's compliance PMOS and 1 pF, because the ideal 10 uA sources had no other path when the IREF switch opened. The other left out the hints on the r3_cmc thermal nodes.
+
+### 23.3 Fix
+
+The bench now drives PREN high from 0.5 to 1.0 us, 0.5 us before PRE ends, and holds each loop's nodes at its VCM through 4u/0.45u switches as the filter does. At the end of the start-up at slow_cold, G4's coupled gates are then 9 mV from the VBC end of R_B, and the awake point converges from the hints without gmin or source stepping. No hint comes from another corner, and no circuit or simulator option was changed. The margins below come from `signoff sim signoff/sitka.toml cmfb` with that bench.
+
+| Corner | N1 margin | BP margin | LP margin | N1, BP, LP unity gain |
+|---|---|---|---|---|
+| slow_cold | 70.9 deg | 73.6 deg | 98.9 deg | 1.01, 1.18, 1.41 MHz |
+| typical | 67.2 deg | 68.9 deg | 84.6 deg | 1.40, 1.64, 2.03 MHz |
+| fast_hot | 61.3 deg | 61.8 deg | 68.7 deg | 1.99, 2.40, 2.89 MHz |
+
+At typical and fast_hot the margins agree with the earlier run to 0.01 deg, so the bench finds the same awake point there. slow_hot was not run again. The figures come from the schematic blocks, since the bench holds no drawn cell.
 
 ## 24 The top trim step at slow_hot passed its limit once drawn
 
-On the extracted biquad the cutoff steps by 3.08% from code 0 to code 1 at slow_hot, against 3% (trimrange, CI run at commit 7215de8), while the other corners step by 2.80 to 2.89% at most. The slow_hot run had not finished in the earlier whole run, so the miss was first seen there. The step at the top of the word follows the ratio of bit 0's capacitance to the smallest total, and the drawn wiring, which does not follow the capacitor corner, sets that total's fixed share. The cause has not been separated by a run and no fix has been tried yet. The row is listed.
+On the extracted biquad the cutoff stepped by 3.05% from code 0 to code 1 and by 3.08% from code 1 to code 2 at slow_hot, against 3% (trimrange, CI run at commit 7215de8), while the other corners stepped by 2.80 to 2.89% at most.
+
+### 24.1 Cause
+
+The step between two codes is the capacitance switched over the total at the lower code, so the largest step is bit 0's against the smallest total, at code 0. A straight-line fit of 1/f against the law (k units below code 16, 16.3 + 1.456 k units above) gives the effective total at code 0 in units of bit 0, and the top step is close to its inverse. The fit to the CI curves of the same run is listed below.
+
+| Corner | Capacitor corner | Total at code 0 (units) | Step 0 to 1 | Span up |
+|---|---|---|---|---|
+| typical | typical | 35.8 | 2.89% | 34.42% |
+| slow_cold | wcs | 35.9 | 2.88% | 34.09% |
+| slow_hot | wcs | 33.3 | 3.05% | 36.88% |
+| fast_hot | bcs | 36.5 | 2.65% | 32.92% |
+
+Only the MIM cells follow the capacitor corner. On each side of BP the 36 fixed cells give 1.66 pF against a unit of 112 fF at typical, while the drawn wiring adds 0.82 to 0.86 pF and the off bits add their bottom-plate residues. LP carries 1.10 to 1.15 pF of wiring and the 1 pF load. At cap_wcs the cells and the unit grow by 10% and the wiring does not, so the total at code 0 holds fewer units and the top step rises, and at cap_bcs the reverse holds. slow_hot lost 2.6 units more than slow_cold, which has the same capacitor corner. The response there peaks more at the top codes (0.29 dB at code 0 against 0.05 dB at code 24, where slow_cold has 0.13 and 0.02 dB), so the -3 dB point of the top codes is lifted by the cells' excess phase and not by the array.
+
+With a binary lower segment the top step is 1/c0 and the span up is about 12/c0, where c0 is the total at code 0 in units. Over the corners c0 spreads by 3.2 units, so a top step of 2.8% at slow_hot (c0 near 36) leaves the span up at fast_hot near 30.4% (c0 near 39.5). The array alone cannot give both rows a wide margin.
+
+### 24.2 Fix
+
+The effective fixed part of all three arrays is raised by 3 units, and every unit is scaled by 0.941, so the total at code 12 and the cutoff there stay where they were. XC1 has 64.75 fF and 38.0, XC2 52.5 fF and 28.45, and XC3 67.55 fF and 20.95. The fixed parameters of XC2 and XC3 rise by less than 3 because their wiring and loads count 6% more units on the smaller unit. The wiring residues wu0 to wf3 were not fitted again on the redrawn array.
+
+The figures below come from `signoff sim signoff/sitka.toml trimrange` on the biquad extracted after `make gds`. The fast_hot and typical lines are STATUS_ROWS.
+
+| Corner | Step max (code) | Span up | Span down | Cutoff at code 12 |
+|---|---|---|---|---|
+| slow_hot | 2.81% (1 to 2) | 33.49% | 34.68% | 8.92 MHz |
