@@ -212,10 +212,14 @@ With a binary lower segment the top step is 1/c0 and the span up is about 12/c0,
 
 ### 24.2 Fix
 
-The effective fixed part of all three arrays is raised by 3 units, and every unit is scaled by 0.941, so the total at code 12 and the cutoff there stay where they were. XC1 has 64.75 fF and 38.0, XC2 52.5 fF and 28.45, and XC3 67.55 fF and 20.95. The fixed parameters of XC2 and XC3 rise by less than 3 because their wiring and loads count 6% more units on the smaller unit. The wiring residues wu0 to wf3 were not fitted again on the redrawn array.
+The effective fixed part of all three arrays is raised by 3 units, and every unit is scaled by 0.941, so the total at code 12 stays put and the trim search keeps its codes. The cutoff at code 12 moved by 0.4% or less. XC1 has 64.75 fF and 38.0, XC2 52.5 fF and 28.45, and XC3 67.55 fF and 20.95. The fixed parameters of XC2 and XC3 rise by less than 3 because their wiring and loads count 6% more units on the smaller unit. The wiring residues wu0 to wf3 were not fitted again on the redrawn array.
 
-The figures below come from `signoff sim signoff/sitka.toml trimrange` on the biquad extracted after `make gds`. The fast_hot and typical lines are STATUS_ROWS.
+The slow_hot figures below come from `signoff sim signoff/sitka.toml trimrange --corner slow_hot` on the biquad extracted after `make gds`, over all 32 codes. Those at fast_hot and typical come from the awake deck of that bench on the same extracted netlist, with hints from the start-up of the earlier whole run at the same corner, over codes 0 to 4, 12, 15 to 18 and 31, which hold the largest steps and the spans. The whole trimrange bench was not run again at fast_hot, typical or slow_cold.
 
-| Corner | Step max (code) | Span up | Span down | Cutoff at code 12 |
+| Corner | Step max (codes) | Span up | Span down | Cutoff at code 12 |
 |---|---|---|---|---|
 | slow_hot | 2.81% (1 to 2) | 33.49% | 34.68% | 8.92 MHz |
+| typical | 2.65% (1 to 2) | 31.25% | 33.57% | 10.75 MHz |
+| fast_hot | 2.61% (17 to 18) | 30.07% | 33.40% | 12.68 MHz |
+
+Every row holds, but the span up at fast_hot is only 0.07% above its limit, as the tie between c0 and the span predicted. The trim rows at slow_cold were not run with the new arrays. A smaller raise of 2.25 units (XC1 65.7 fF and 37.25, XC2 53.3 fF and 27.8, XC3 68.55 fF and 20.45) was drawn and run the same way at slow_hot and fast_hot and was not kept. Its top step at slow_hot was 2.91% (codes 0 to 1), with a span up of 34.34% and a span down of 35.08% there, which leaves too little of the step's margin for the fixed capacitance that changes in the cells and routing will move. At fast_hot it gave a largest step of 2.64% (codes 17 to 18), a span up of 30.65% and a span down of 33.71%. A raise of about 2.6 units would share the two margins evenly. A wider margin on both rows needs a smaller spread of c0 over the corners, that is less excess phase in the cells at slow_hot or less fixed wiring on BP and LP, and not a change of the array alone.
