@@ -206,7 +206,7 @@ The step between two codes is the capacitance switched over the total at the low
 | slow_hot | wcs | 33.3 | 3.05% | 36.88% |
 | fast_hot | bcs | 36.5 | 2.65% | 32.92% |
 
-Only the MIM cells follow the capacitor corner. On each side of BP the 36 fixed cells give 1.66 pF against a unit of 112 fF at typical, while the drawn wiring adds 0.82 to 0.86 pF and the off bits add their bottom-plate residues. LP carries 1.10 to 1.15 pF of wiring and the 1 pF load. At cap_wcs the cells and the unit grow by 10% and the wiring does not, so the total at code 0 holds fewer units and the top step rises, and at cap_bcs the reverse holds. slow_hot lost 2.6 units more than slow_cold, which has the same capacitor corner. The response there peaks more at the top codes (0.29 dB at code 0 against 0.05 dB at code 24, where slow_cold has 0.13 and 0.02 dB), so the -3 dB point of the top codes is lifted by the cells' excess phase and not by the array.
+Only the MIM cells follow the capacitor corner. On each side of BP the 36 fixed cells give 1.66 pF against a unit of 112 fF at typical, while the drawn wiring adds 0.82 to 0.86 pF and the off bits add their bottom-plate residues. LP carries 1.10 to 1.15 pF of wiring and the 1 pF load. At cap_wcs the cells and the unit grow by 10% and the wiring does not, so the total at code 0 holds fewer units and the top step rises, and at cap_bcs the reverse holds. slow_hot lost 2.6 units more than slow_cold, which has the same capacitor corner. The response there peaks more at the top codes (0.29 dB at code 0 against 0.05 dB at code 24, where slow_cold has 0.13 and 0.02 dB), so the -3 dB point of the top codes is lifted. That points to the cells' excess phase rather than the array, but it was not separated by a run.
 
 With a binary lower segment the top step is 1/c0 and the span up is about 12/c0, where c0 is the total at code 0 in units. Over the corners c0 spreads by 3.2 units, so a top step of 2.8% at slow_hot (c0 near 36) leaves the span up at fast_hot near 30.4% (c0 near 39.5). The array alone cannot give both rows a wide margin.
 
