@@ -11,6 +11,10 @@
 # of a block get a Metal4 trunk in the block's spine on its left, and nets that
 # leave the block get one in the column's spine. Bridges on Metal3 below the
 # columns join the two column spines.
+#
+# A gm_cell's pairs are drawn as mirror images about their own axes, which
+# every row of the cell shares. The trunks of a half's nets lie beside the
+# axis, mirrored from its partner's, and partner nets take adjacent tracks.
 
 import math
 import os
@@ -68,8 +72,26 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def place(cell, child, x, y):
-    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(snap(x), snap(y))))
+def place(cell, child, x, y, mirrored=False):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DTrans.M90 if mirrored else pya.DTrans.R0, snap(x), snap(y))))
+
+
+def partner(net, names):
+    """The net of names whose name differs from net's in one p/n (P/N) letter alone."""
+    for index, letter in enumerate(net):
+        other = {"p": "n", "n": "p", "P": "N", "N": "P"}.get(letter)
+        if other and net[:index] + other + net[index + 1:] in names:
+            return net[:index] + other + net[index + 1:]
+    return None
+
+
+def paired(nets):
+    """nets in their order, each followed by its partner."""
+    order = []
+    for net in nets:
+        if net not in order:
+            order += [net] + [mate for mate in [partner(net, nets)] if mate and mate not in order]
+    return order
 
 
 # ----------------------------------------------------------------------------
@@ -100,8 +122,30 @@ def um(value):
 class Part:
     """A device ready to place: its cell, its extent for spacing, and its pins."""
 
-    def __init__(self, cell, extent, pins):
-        self.cell, self.extent, self.pins = cell, extent, pins
+    def __init__(self, cell, extent, pins, mirrored=False):
+        self.cell, self.extent, self.pins, self.mirrored = cell, extent, pins, mirrored
+
+
+def flipped(part):
+    """The part mirrored about the y axis."""
+    left, bottom, right, top = part.extent
+    return Part(part.cell, (-right, bottom, -left, top), [(-x, y, net, kind) for x, y, net, kind in part.pins], not part.mirrored)
+
+
+def mirror(items):
+    """The second half of a pair: parts (or mos_row groups) in reverse order, each mirrored."""
+    if items and isinstance(items[0], tuple):
+        return [(well, mirror(parts), True) for well, parts, *_ in items[::-1]]
+    return [flipped(part) for part in items[::-1]]
+
+
+def centres(rows):
+    """Axes shared by the segments of several rows; rows: [(first x, gap, segment widths)]."""
+    axes = []
+    for k in range(max(len(widths) for _, _, widths in rows)):
+        axes.append(max(axes[-1] + widths[k - 1] / 2 + gap + widths[k] / 2 if axes else start + widths[k] / 2
+                        for start, gap, widths in rows if k < len(widths)))
+    return [snap(axis) for axis in axes]
 
 
 wrappers = {}
@@ -213,6 +257,8 @@ class Block:
         self.tracks = []          # (net, y, x_low, x_high)
         self.y = 0.0
         self.shield = None        # net of the shield tracks between switched nets
+        self.axes = []            # x of each pair's axis, shared by the rows
+        self.stacks = []          # x of the Metal4 pads on capacitor risers
 
     def channel(self, pins, base):
         order = []
@@ -220,6 +266,7 @@ class Block:
             if net not in order:
                 order.append(net)
         if self.shield is None:
+            order = paired(order)
             levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
             self.route(pins, levels)
             return base + SPACED * len(order)
@@ -239,53 +286,83 @@ class Block:
         reach = {}
         for x, y, net, kind in pins:
             riser(self.cell, x, y, net, kind, levels[net])
+            if kind != "m1":
+                self.stacks.append(x)
             low, high = reach.get(net, (x, x))
             reach[net] = (min(low, x), max(high, x))
         for net, (low, high) in reach.items():
             self.tracks.append((net, levels[net], low, high))
 
     # rows of devices
-    def mos_row(self, kind, groups):
-        """groups: [(well net, [parts])]; a tie runs under every group."""
-        cell, x, pins = self.cell, 0.0, []
+    def starts(self, widths, gap, x):
+        """Left ends of a row's segments, each centred on its axis where the block has one."""
+        result = []
+        for k, width in enumerate(widths):
+            if k < len(self.axes):
+                x = max(x, snap(self.axes[k] - width / 2))
+            result.append(x)
+            x += width + gap
+        return result
+
+    @staticmethod
+    def mos_width(groups):
+        groups = [parts for _, parts, *_ in groups]
+        return sum(0.9 + sum(part.extent[2] - part.extent[0] for part in parts) + GAP_MOS * (len(parts) - 1) for parts in groups) + GAP_WELL * (len(groups) - 1)
+
+    @staticmethod
+    def part_width(parts, gap):
+        return sum(part.extent[2] - part.extent[0] for part in parts) + gap * (len(parts) - 1)
+
+    def mos_row(self, kind, *segments):
+        """segments: lists of groups (well net, [parts][, mirrored]); a tie runs under every group,
+        with its pin at the left end, or at the right end of a mirrored group."""
+        cell, pins = self.cell, []
         tie_y, active_y = self.y, self.y + 1.7
         row_low, row_high = None, None
         top = 0.0
-        for well, parts in groups:
-            start = x
-            x += 0.9
-            for part in parts:
-                place(cell, part.cell, x, active_y)
-                pins += [(x + px, active_y + py, net, pk) for px, py, net, pk in part.pins]
-                top = max(top, part.extent[3])
-                x += part.extent[2] + GAP_MOS
-            end = x - GAP_MOS
-
-            # tie
-            rect(cell, "activ", start, tie_y, end, tie_y + 0.5)
-            rect(cell, "m1", start, tie_y + 0.07, end, tie_y + 0.43)
-            for k in range(int((end - start - 0.5) // 1.0) + 1):
-                square(cell, "cont", start + 0.3 + k, tie_y + 0.25, 0.16)
-            square(cell, "via1", start + 0.3, tie_y + 0.25, VIA)
-            pins.append((start + 0.3, tie_y + 0.25, well, "m1"))
-            if kind == "p":
-                rect(cell, "nwell", start - 0.7, tie_y - 0.7, end + 0.7, active_y + top + 0.2)
-            else:
-                rect(cell, "psd", start - 0.1, tie_y - 0.1, end + 0.1, tie_y + 0.6)
-            row_low = start if row_low is None else row_low
-            row_high = end
-            x = end + GAP_WELL
+        starts = self.starts([self.mos_width(groups) for groups in segments], GAP_WELL, 0.0)
+        for x, groups in zip(starts, segments):
+            for well, parts, *mirrored in groups:
+                start = x
+                x += 0 if mirrored else 0.9
+                for part in parts:
+                    dx = x - part.extent[0]
+                    place(cell, part.cell, dx, active_y, part.mirrored)
+                    pins += [(dx + px, active_y + py, net, pk) for px, py, net, pk in part.pins]
+                    top = max(top, part.extent[3])
+                    x += part.extent[2] - part.extent[0] + GAP_MOS
+                end = x - GAP_MOS + (0.9 if mirrored else 0)
+                self.tie(kind, well, start, end, tie_y, active_y + top, pins, -1 if mirrored else 1)
+                row_low = start if row_low is None else row_low
+                row_high = end
+                x = end + GAP_WELL
         rect(cell, "tgo", row_low - 0.75, tie_y - 0.75, row_high + 0.75, active_y + top + 0.25)
         self.y = self.channel(pins, active_y + top + 1.0) + ROW_GAP
 
-    def part_row(self, parts, gap):
-        cell, x, pins, top = self.cell, 0.9, [], 0.0
-        for part in parts:
-            dx, dy = x - part.extent[0], self.y - part.extent[1]
-            place(cell, part.cell, dx, dy)
-            pins += [(dx + px, dy + py, net, pk) for px, py, net, pk in part.pins]
-            top = max(top, dy + part.extent[3])
-            x += part.extent[2] - part.extent[0] + gap
+    def tie(self, kind, well, start, end, y, top, pins, direction):
+        cell = self.cell
+        first = start + 0.3 if direction > 0 else end - 0.3
+        rect(cell, "activ", start, y, end, y + 0.5)
+        rect(cell, "m1", start, y + 0.07, end, y + 0.43)
+        for k in range(int((end - start - 0.5) // 1.0) + 1):
+            square(cell, "cont", first + direction * k, y + 0.25, 0.16)
+        square(cell, "via1", first, y + 0.25, VIA)
+        pins.append((first, y + 0.25, well, "m1"))
+        if kind == "p":
+            rect(cell, "nwell", start - 0.7, y - 0.7, end + 0.7, top + 0.2)
+        else:
+            rect(cell, "psd", start - 0.1, y - 0.1, end + 0.1, y + 0.6)
+
+    def part_row(self, gap, *segments):
+        cell, pins, top = self.cell, [], 0.0
+        starts = self.starts([self.part_width(parts, gap) for parts in segments], gap, 0.9)
+        for x, parts in zip(starts, segments):
+            for part in parts:
+                dx, dy = x - part.extent[0], self.y - part.extent[1]
+                place(cell, part.cell, dx, dy, part.mirrored)
+                pins += [(dx + px, dy + py, net, pk) for px, py, net, pk in part.pins]
+                top = max(top, dy + part.extent[3])
+                x += part.extent[2] - part.extent[0] + gap
         self.y = self.channel(pins, top + 1.0) + ROW_GAP
 
     def grid(self, rows, pitch):
@@ -327,17 +404,42 @@ class Block:
         self.y += ROW_GAP
 
 
+def trunk(cell, tracks, net, x):
+    levels = [y for name, y, *_ in tracks if name == net]
+    low, high = min(levels) - 0.145, max(max(levels) + 0.145, min(levels) + 0.5)
+    rect(cell, "m4", x - TRACK / 2, low, x + TRACK / 2, high)
+    for y in levels:
+        square(cell, "via3", x, y, VIA)
+
+
 def spine(cell, tracks, nets, x_right, pitch):
     """Metal4 trunks for nets, right to left from x_right; returns {net: x}."""
     places = {}
     for k, net in enumerate(nets):
-        x = x_right - pitch * k
-        levels = [y for name, y, *_ in tracks if name == net]
-        low, high = min(levels) - 0.145, max(max(levels) + 0.145, min(levels) + 0.5)
-        rect(cell, "m4", x - TRACK / 2, low, x + TRACK / 2, high)
-        for y in levels:
-            square(cell, "via3", x, y, VIA)
-        places[net] = x
+        places[net] = x_right - pitch * k
+        trunk(cell, tracks, net, places[net])
+    return places
+
+
+def axis_trunks(block, nets):
+    """Trunks of partner nets on either side of their pair's axis, mirrored; returns {net: x}.
+    A slot is passed over where a capacitor riser's Metal4 pad lies near either trunk."""
+    places, used = {}, {axis: 0 for axis in block.axes}
+    for net in nets:
+        mate = partner(net, nets)
+        if not mate or net in places:
+            continue
+        middle = {name: sum(low + high for other, _, low, high in block.tracks if other == name) /
+                  sum(2 for other, *_ in block.tracks if other == name) for name in (net, mate)}
+        axis = min(block.axes, key=lambda x: abs(x - (middle[net] + middle[mate]) / 2))
+        left, right = sorted((net, mate), key=middle.get)
+        k = used[axis]
+        while any(abs(abs(x - axis) - (k + 0.5) * SPACED) < 0.6 for x in block.stacks):
+            k += 1
+        used[axis] = k + 1
+        places[left], places[right] = axis - (k + 0.5) * SPACED, axis + (k + 0.5) * SPACED
+    for net, x in places.items():
+        trunk(block.cell, block.tracks, net, x)
     return places
 
 
@@ -348,6 +450,8 @@ def finish(block):
         counts[net] = counts.get(net, 0) + 1
     external = {net for net, *_ in block.tracks if not net.startswith(block.name + ".")}
     local = [net for net in dict.fromkeys(net for net, *_ in block.tracks) if counts[net] > 1 and net not in external]
+    beside = axis_trunks(block, local) if block.axes else {}
+    local = [net for net in local if net not in beside]
     places = spine(block.cell, block.tracks, local, -1.0, SPACED)
 
     # shield trunks between the local ones, tied to every shield track that they cross
@@ -367,6 +471,8 @@ def finish(block):
             leaving.append((net, y))
         elif net in places:
             low = places[net]
+        elif net in beside:
+            low, high = min(low, beside[net]), max(high, beside[net])
         rect(block.cell, "m3", low - 0.3, y - TRACK / 2, high + 0.3, y + TRACK / 2)
     return edge, leaving
 
@@ -500,23 +606,24 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
     ]
     control_n = [mos("n", size("mcp"), OUTP, CMC, VSS), mos("n", size("mcp"), OUTN, CMC, VSS)]
 
-    # PMOS row: each pair's halves mirror about its two follower wells
-    groups = []
-    for first, second, s1, s2 in ((sides[0], sides[1], n("sap"), n("san")), (sides[2], sides[3], n("sbp"), n("sbn"))):
-        groups += [(VDDA, first[0]), (s1, first[1]), (s2, second[1]), (VDDA, second[0][::-1])]
-    groups.append((VDDA, logic_p + control_p))
-    block.mos_row("p", groups)
-
-    # NMOS row
-    block.mos_row("n", [(VSS, sides[0][2] + sides[1][2][::-1] + sides[2][2] + sides[3][2][::-1] + logic_n + control_n)])
-
-    # resistors, R_S of each pair between its halves
+    # each pair's second half mirrors its first about the pair's axis, in every row
+    pairs = ((sides[0], sides[1], n("sap"), n("san")), (sides[2], sides[3], n("sbp"), n("sbn")))
     rs = [resistor("rppd", size("rs"), n("sap"), n("san")), resistor("rppd", size("rs"), n("sbp"), n("sbn"))]
-    block.part_row(sides[0][3] + [rs[0]] + sides[1][3][::-1] + sides[2][3] + [rs[1]] + sides[3][3][::-1], GAP_RES)
-
-    # capacitors
     cs = [mim(size("cs"), n("sap"), n("san")), mim(size("cs"), n("sbp"), n("sbn"))]
-    block.part_row(sides[0][4] + [cs[0]] + sides[1][4] + sides[2][4] + [cs[1]] + sides[3][4], GAP_CAP)
+    pmos = [[(VDDA, p[0]), (sp, p[1])] + mirror([(VDDA, q[0]), (sq, q[1])]) for p, q, sp, sq in pairs]
+    nmos = [[(VSS, p[2])] + mirror([(VSS, q[2])]) for p, q, *_ in pairs]
+    res = [p[3] + [r] + mirror(q[3]) for (p, q, *_), r in zip(pairs, rs)]
+    caps = [p[4] + [c] + mirror(q[4]) for (p, q, *_), c in zip(pairs, cs)]
+    block.axes = centres([(0.0, GAP_WELL, [block.mos_width(groups) for groups in pmos]),
+                          (0.0, GAP_WELL, [block.mos_width(groups) for groups in nmos]),
+                          (0.9, GAP_RES, [block.part_width(parts, GAP_RES) for parts in res]),
+                          (0.9, GAP_CAP, [block.part_width(parts, GAP_CAP) for parts in caps])])
+
+    # rows
+    block.mos_row("p", *pmos, [(VDDA, logic_p + control_p)])
+    block.mos_row("n", *nmos, [(VSS, logic_n + control_n)])
+    block.part_row(GAP_RES, *res)
+    block.part_row(GAP_CAP, *caps)
     return block
 
 
@@ -567,8 +674,8 @@ def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN):
         parts += [resistor("rhigh", size("rsense"), chain_p[k], chain_p[k + 1]),
                   resistor("rhigh", size("rsense"), chain_n[k], chain_n[k + 1])]
     parts.insert(4, resistor("rhigh", size("rdeg"), s1, s2))
-    block.part_row(parts, GAP_RES)
-    block.part_row([mim(size("cf"), OUTP, n("sense")), mim(size("cf"), OUTN, n("sense"))], GAP_CAP)
+    block.part_row(GAP_RES, parts)
+    block.part_row(GAP_CAP, [mim(size("cf"), OUTP, n("sense")), mim(size("cf"), OUTN, n("sense"))])
     return block
 
 
@@ -699,7 +806,7 @@ def switches(name, VDDA, VSS, VBC, VBCT, VCM, TEST, TESTB, PREN, ARM, LPP, LPN, 
     block.mos_row("p", [(VDDA, [mos("p", size("swap"), b, gp, a) for a, b, gn, gp in pairs])])
     precharge = [mos("n", size("pre"), node, PREN, VCM) for node in (BPP, BPN, LPP, LPN)]
     block.mos_row("n", [(VSS, [mos("n", size("swap"), b, gn, a) for a, b, gn, gp in pairs] + precharge)])
-    block.part_row([mim(size("kick"), BPP, ARM)], GAP_CAP)
+    block.part_row(GAP_CAP, [mim(size("kick"), BPP, ARM)])
     return block
 
 
@@ -736,7 +843,7 @@ def assemble(name, columns, ports):
     x, trunks = 0.0, []
     for blocks in columns:
         finished = [(block, *finish(block)) for block in blocks]
-        nets = list(dict.fromkeys(net for _, _, leaving in finished for net, _ in leaving))
+        nets = paired(list(dict.fromkeys(net for _, _, leaving in finished for net, _ in leaving)))
         edge = x + SPREAD * len(nets) + 1.0
         tracks, y = [], 0.0
         for block, block_edge, leaving in finished:
