@@ -305,13 +305,12 @@ class Block:
         return result
 
     @staticmethod
-    def mos_width(groups):
-        groups = [parts for _, parts, *_ in groups]
-        return sum(0.9 + sum(part.extent[2] - part.extent[0] for part in parts) + GAP_MOS * (len(parts) - 1) for parts in groups) + GAP_WELL * (len(groups) - 1)
-
-    @staticmethod
     def part_width(parts, gap):
         return sum(part.extent[2] - part.extent[0] for part in parts) + gap * (len(parts) - 1)
+
+    @staticmethod
+    def mos_width(groups):
+        return sum(0.9 + Block.part_width(parts, GAP_MOS) for _, parts, *_ in groups) + GAP_WELL * (len(groups) - 1)
 
     def mos_row(self, kind, *segments):
         """segments: lists of groups (well net, [parts][, mirrored]); a tie runs under every group,
@@ -608,12 +607,12 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
 
     # each pair's second half mirrors its first about the pair's axis, in every row
     pairs = ((sides[0], sides[1], n("sap"), n("san")), (sides[2], sides[3], n("sbp"), n("sbn")))
-    rs = [resistor("rppd", size("rs"), n("sap"), n("san")), resistor("rppd", size("rs"), n("sbp"), n("sbn"))]
-    cs = [mim(size("cs"), n("sap"), n("san")), mim(size("cs"), n("sbp"), n("sbn"))]
-    pmos = [[(VDDA, p[0]), (sp, p[1])] + mirror([(VDDA, q[0]), (sq, q[1])]) for p, q, sp, sq in pairs]
-    nmos = [[(VSS, p[2])] + mirror([(VSS, q[2])]) for p, q, *_ in pairs]
-    res = [p[3] + [r] + mirror(q[3]) for (p, q, *_), r in zip(pairs, rs)]
-    caps = [p[4] + [c] + mirror(q[4]) for (p, q, *_), c in zip(pairs, cs)]
+    rs = [resistor("rppd", size("rs"), s1, s2) for _, _, s1, s2 in pairs]
+    cs = [mim(size("cs"), s1, s2) for _, _, s1, s2 in pairs]
+    pmos = [[(VDDA, first[0]), (s1, first[1])] + mirror([(VDDA, second[0]), (s2, second[1])]) for first, second, s1, s2 in pairs]
+    nmos = [[(VSS, first[2])] + mirror([(VSS, second[2])]) for first, second, _, _ in pairs]
+    res = [first[3] + [middle] + mirror(second[3]) for (first, second, _, _), middle in zip(pairs, rs)]
+    caps = [first[4] + [middle] + mirror(second[4]) for (first, second, _, _), middle in zip(pairs, cs)]
     block.axes = centres([(0.0, GAP_WELL, [block.mos_width(groups) for groups in pmos]),
                           (0.0, GAP_WELL, [block.mos_width(groups) for groups in nmos]),
                           (0.9, GAP_RES, [block.part_width(parts, GAP_RES) for parts in res]),
