@@ -415,9 +415,22 @@ def spine(cell, tracks, nets, x_right, pitch):
     """Metal4 trunks for nets, right to left from x_right; returns {net: x}."""
     places = {}
     for k, net in enumerate(nets):
-        places[net] = x_right - pitch * k
-        trunk(cell, tracks, net, places[net])
+        if net is not None:
+            places[net] = x_right - pitch * k
+            trunk(cell, tracks, net, places[net])
     return places
+
+
+def shielded(nets, shield):
+    """Trunk or bridge order with a shield slot (None) on either side of every partner pair, and the shield net last."""
+    order, singles = [None], []
+    for net in paired([net for net in nets if net != shield]):
+        mate = partner(net, nets)
+        if mate and net not in order:
+            order += [net, mate, None]
+        elif not mate:
+            singles.append(net)
+    return order + singles + [shield]
 
 
 def axis_trunks(block, nets):
@@ -830,19 +843,22 @@ def biquad():
     c3 = cap_array("c3", array_parameters("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
-    return assemble("biquad", [[g2, g3, g4], [sw, c2, cmbp, c3, cmlp]], PORTS)
+    return assemble("biquad", [[g2, g3, g4], [sw, c2, cmbp, c3, cmlp]], PORTS, "VSS")
 
 
 # ----------------------------------------------------------------------------
 # Assembly
 # ----------------------------------------------------------------------------
-def assemble(name, columns, ports):
-    """Blocks stacked in columns, each column with its spine of trunks on the left."""
+def assemble(name, columns, ports, shield=None):
+    """Blocks stacked in columns, each column with its spine of trunks on the left.
+    With a shield net, every partner pair's trunks and bridges lie between two of its own."""
     top = layout.create_cell(name)
     x, trunks = 0.0, []
     for blocks in columns:
         finished = [(block, *finish(block)) for block in blocks]
         nets = paired(list(dict.fromkeys(net for _, _, leaving in finished for net, _ in leaving)))
+        if shield in nets:
+            nets = shielded(nets, shield)
         edge = x + SPREAD * len(nets) + 1.0
         tracks, y = [], 0.0
         for block, block_edge, leaving in finished:
@@ -854,14 +870,26 @@ def assemble(name, columns, ports):
                 rect(top, "m3", x + SPREAD * (len(nets) - 1 - nets.index(net)) - 0.3, level + dy - TRACK / 2, edge + 0.3, level + dy + TRACK / 2)
             y += box.height() + 6.0
         places = spine(top, tracks, nets, x + SPREAD * (len(nets) - 1), SPREAD)
+        for k, net in enumerate(nets):
+            if net is None:
+                trunk(top, tracks, shield, x + SPREAD * (len(nets) - 1 - k))
         trunks.append((places, tracks))
         x = max(edge - block_edge + block.cell.dbbox().right for block, block_edge, _ in finished) + 3.0
 
     # bridges between column spines, below the blocks
     shared = [net for net in ports + sorted({net for places, _ in trunks for net in places}) if sum(net in places for places, _ in trunks) > 1]
     shared = list(dict.fromkeys(shared))
+    if shield in shared:
+        shared = shielded(shared, shield)
+    everywhere = [x for places, _ in trunks for x in places.values()]
     for k, net in enumerate(shared):
         level = -3.0 - PITCH * k
+        if net is None:
+            # the shield net's bridge is the lowest, so its trunks cross this one
+            rect(top, "m3", min(everywhere) - 0.3, level - TRACK / 2, max(everywhere) + 0.3, level + TRACK / 2)
+            for places, _ in trunks:
+                square(top, "via3", places[shield], level, VIA)
+            continue
         xs = [places[net] for places, _ in trunks if net in places]
         rect(top, "m3", min(xs) - 0.3, level - TRACK / 2, max(xs) + 0.3, level + TRACK / 2)
         for places, tracks in trunks:
