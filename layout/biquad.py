@@ -266,10 +266,28 @@ class Block:
             if net not in order:
                 order.append(net)
         if self.shield is None:
-            order = paired(order)
-            levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(order)}
+            # A pair of nets that leave the block lies between two VSS tracks, which
+            # leave with it, so both nets of the pair see the same neighbours.
+            order, slots, quiet = paired(order), [], {}
+            for net in order:
+                mate = partner(net, order)
+                if net in slots:
+                    continue
+                if mate and not net.startswith(self.name + "."):
+                    if not slots or slots[-1] is not None:
+                        slots.append(None)
+                    slots += [net, mate, None]
+                    for k in (len(slots) - 4, len(slots) - 1):
+                        quiet.setdefault(k, []).extend([net, mate])
+                else:
+                    slots.append(net)
+            levels = {net: snap(base + SPACED / 2 + SPACED * k) for k, net in enumerate(slots) if net}
             self.route(pins, levels)
-            return base + SPACED * len(order)
+            reach = {net: high for net, _, _, high in self.tracks[-len(levels):]}
+            for k, nets in quiet.items():
+                right = max(reach[net] for net in nets)
+                self.tracks.append(("VSS", snap(base + SPACED / 2 + SPACED * k), right, right))
+            return base + SPACED * len(slots)
 
         # shield tracks between all others, on the finer pitch
         nets = [net for net in order if net != self.shield]
