@@ -165,7 +165,58 @@ Tracking within 3% needs a mirror that does not slew at the test amplitude and w
 
 ## 22 The drawn halves of each cell were not wired alike
 
-The extracted biquad of the whole sign-off run at commit 8dc9587 carries more wiring on the N half of every gm_cell than on the P half. The A pair's coupled gates see 126 to 128 fF against 287 to 292 fF, the B pair's 367 to 375 fF against 495 to 502 fF, the follower sources 99 fF against 149 fF, and LP 1097 fF against 1148 fF. The devices of the two halves are placed as mirror images, but their tracks are assigned in order, so the N nets run longer. On a 3.1 pF C_C the coupled-gate wiring alone divides the input by about 4% on one side and 9% on the other. THD on the extracted biquad is -51.8 to -55.5 dBc at the four corners and five samples, almost all of it second harmonic, against -74.8 dBc on the schematic at typical. The wake-up error at 2 us is 1.25% at typical and 2.47% at fast_hot, against 0.45% and 1.09% on the schematic. Both point to unequal halves, since a step or a signal common to both sides then leaks into the difference, but neither has been rerun with mirrored wiring yet. The fix is to route each half on tracks mirrored about the cell's axis and to compare every P net with its N partner in the extracted netlist.
+The extracted biquad of the whole sign-off run at commit 8dc9587 carried more wiring on the N half of every gm_cell than on the P half. The A pair's coupled gates saw 126 to 128 fF against 287 to 292 fF, the B pair's 367 to 375 fF against 495 to 502 fF, the follower sources 99 fF against 149 fF, and LP 1097 fF against 1148 fF. On a 3.1 pF C_C the coupled-gate wiring alone divides the input by about 4% on one side and 9% on the other. THD on the extracted biquad was -51.8 to -55.5 dBc at the four corners and five samples, almost all of it second harmonic, against -74.8 dBc on the schematic at typical. The wake-up error at 2 us was 1.25% at typical and 2.47% at fast_hot, against 0.45% and 1.09% on the schematic.
+
+### 22.1 Cause and fix
+
+The devices of the two halves were placed as mirror images, but each channel gave its tracks in the order in which the nets first appear from the left, and every net that reaches more than one row had its Metal4 trunk in the spine on the cell's left. The N half's tracks therefore ran back across the P half and sat higher in the channel. The four rows of a cell were also packed from the left, so each pair's axis lay at a different x in every row.
+
+Each pair is now drawn about one axis that its four rows share. The second half's devices, ties and capacitors are mirrored instances in reverse order, and the trunks of a half's nets stand beside the axis, at the mirror image of their partner's. Partner nets take adjacent tracks in every channel and in the column spines. With this alone every pair of G2 to G4 came within 6.2 fF, but THD at typical improved only from -53.7 to -55.3 dBc (thd, typical, extracted biquad at commit e5be86b). The totals hid unequal coupling to neighbours. The biquad's column spines and the bridges between them ran each net of a pair beside a different neighbour, for example 73 fF from BPP to the BP CMFB's control against 1 fF from BPN, 72 fF from G4's N coupling plate to the LP CMFB's control against none from the P plate, and 99 fF from g4p to G4's gate bias against 0.2 fF from g4n. Inside the cells OUTN ran beside VCP and VCN along the whole cell while OUTP did not (63 against 21 fF on LP). Every pair of nets that leaves a block now lies between two VSS tracks in its channel, and every partner pair in the column spines and in the bridges lies between two VSS trunks or bridges, tied to the VSS trunk of the column. tools/halves.py sums the extracted capacitance of every net and compares each P net with its partner.
+
+### 22.2 Wiring of the halves
+
+The table below gives the extracted wiring of the two halves before and after the change, largest differences first. Both columns come from `signoff run signoff/biquad.toml` on the extracted biquad, at commit 0969f1f and at commit e4ab6ea (DRC, LVS and extraction). A range spans G2, G3 and G4, and the difference is the largest of the three cells.
+
+| Net | Before, P / N (fF) | After, P / N (fF) | After, N - P (fF) |
+|---|---|---|---|
+| A pair, coupled gate (gc) | 126 to 128 / 287 to 292 | 129 to 130 / 135 to 136 | 6.2 |
+| B pair, coupled gate (gc) | 367 to 375 / 495 to 502 | 339 to 360 / 345 to 366 | 5.8 |
+| A pair, MC source (rc) | 39 to 40 / 115 to 117 | 51 to 52 / 52 to 53 | 0.5 |
+| A pair, replica cascode (cr) | 54 / 118 to 120 | 58 to 59 / 62 to 63 | 4.1 |
+| A pair, MR source (rr) | 47 to 48 / 111 to 113 | 53 to 54 / 54 to 55 | 1.3 |
+| B pair, MC source (rc) | 125 to 127 / 183 to 185 | 104 to 109 / 105 to 111 | 1.7 |
+| B pair, MR source (rr) | 128 to 130 / 185 to 187 | 107 to 113 / 109 to 114 | 1.6 |
+| LP | 1097 / 1148 | 1254 / 1265 | 11.1 |
+| A pair, follower source (sap, san) | 99 / 148 to 150 | 93 to 94 / 96 to 98 | 3.3 |
+| B pair, replica cascode (cr) | 144 to 146 / 194 to 196 | 121 to 126 / 124 to 130 | 3.4 |
+| B pair, follower source (sbp, sbn) | 238 to 242 / 278 to 281 | 183 to 193 / 186 to 195 | 2.8 |
+| BP | 824 / 858 | 899 / 899 | 0.4 |
+| A pair, mirror gate (gn) | 46 / 72 | 38 / 39 to 40 | 1.1 |
+| B pair, mirror gate (gn) | 88 / 112 | 62 / 62 to 63 | 0.8 |
+| g4 (G4's outputs) | 339 / 354 | 356 / 361 | 5.0 |
+| g4c (G4's coupling plates) | 294 / 282 | 309 / 299 | -9.5 |
+| N1 | 83 / 92 | 101 / 94 | -7.1 |
+
+Every partner pair of G2, G3 and G4 now lies within 6.2 fF, and so within the larger of 5% and 10 fF. G1 is not drawn. LP and BP are within 0.9%, and apart from the arrays no coupling between a net and its neighbour differs from its partner's by more than 11 fF. Against the mirrored wiring alone, the VSS tracks add 65 to 94 fF to each side of LP and 33 to 48 fF to each side of BP. The B pairs' coupled gates still carry 2.6 to 2.8 times the A pairs' wiring, mostly to their own sources and MC and MR nodes, and the B pair's tracks lie above the A pair's in every channel, but the two were not separated by a run. The arrays were left as drawn, because their residues are fitted to the extracted array (note 19). Their largest differences are bit 4 (429 to 465 fF against 406 to 439 fF, 5.5 to 5.7%), the fractional cells of bit 2 (13 fF, 8.8%) and bit 0 (12 fF, 26%). VBP and VBN, and VCP and VCN, are bias nets and not halves, although tools/halves.py lists them too.
+
+### 22.3 What it moved
+
+The whole filter gave the figures below with the new GDS (signoff sim, extracted biquad, other blocks from their schematics, nominal runs). The column before is the whole sign-off run at commit 8dc9587.
+
+| Figure, typical unless named | Before | Halves mirrored (e5be86b) | Halves mirrored, pairs shielded (e4ab6ea) |
+|---|---|---|---|
+| THD (dBc) | -53.7 | -55.3 | -66.7 |
+| HD2, HD3 (dBc) | -53.8, -74.0 | -55.3, -77.1 | -67.7, -74.8 |
+| wake_settle at 2 us (%) | 1.25 | 1.71 | 2.16 |
+| wake_settle at 10 us (%) | 0.61 | 0.88 | 1.10 |
+| wake_settle at 2 us, fast_hot (%) | 2.47 | | 3.39 |
+| wake_settle at 10 us, fast_hot (%) | 0.93 | | 1.27 |
+| cutoff at code 12 (MHz) | 10.79 | | 10.59 |
+| cutoff at codes 0 and 31 (MHz) | 14.50, 6.99 | | 14.07, 6.93 |
+| largest trim step (%) | 2.89 at code 0 | | 2.76 at code 17 |
+| trim span down, up (%) | 35.2, 34.4 | | 34.5, 32.8 |
+
+THD followed the coupling between neighbours far more than the totals, and HD2 is still the largest harmonic. The cutoff at code 12 fell by 1.8%, with more wiring on LP and BP and less on the B pairs' coupled gates, and the trim law kept its span and its steps. The wake-up error moved the other way. Its tail decays over about 15 us at both corners, as the R_B C_C tail does, and it grew by a factor of 1.7 at typical and 1.4 at fast_hot, while the N halves' coupled gates lost 130 to 160 fF of wiring. The unequal halves were therefore not its cause. A likely reading, not yet tested by a run, is that the charge that the precharge switches throw onto VBC (note 20) now lands on gates with less capacitance, so each keeps a larger error, and the held input sets the pairs' currents apart, so the error reaches the difference. The narrower switches of note 20 are the direct cure to try on this layout.
 
 ## 23 The CMFB loop bench lost its operating point at slow_cold once drawn
 
