@@ -15,6 +15,8 @@
 # A gm_cell's pairs are drawn as mirror images about their own axes, which
 # every row of the cell shares. The trunks of a half's nets lie beside the
 # axis, mirrored from its partner's, and partner nets take adjacent tracks.
+# A partner pair that leaves a block runs between two VSS tracks, and again
+# between two VSS trunks and bridges in the biquad's spines.
 
 import math
 import os
