@@ -216,7 +216,7 @@ The whole filter gave the figures below with the new GDS (signoff sim, extracted
 | largest trim step (%) | 2.89 at code 0 | | 2.76 at code 17 |
 | trim span down, up (%) | 35.2, 34.4 | | 34.5, 32.8 |
 
-THD followed the coupling between neighbours far more than the totals, and HD2 is still the largest harmonic. The cutoff at code 12 fell by 1.8%, with more wiring on LP and BP and less on the B pairs' coupled gates, and the trim law kept its span and its steps. The wake-up error moved the other way. Its tail decays over about 15 us at both corners, as the R_B C_C tail does, and it grew by a factor of 1.7 at typical and 1.4 at fast_hot, while the N halves' coupled gates lost 130 to 160 fF of wiring. The unequal halves were therefore not its cause. A likely reading, not yet tested by a run, is that the charge that the precharge switches throw onto VBC (note 20) now lands on gates with less capacitance, so each keeps a larger error, and the held input sets the pairs' currents apart, so the error reaches the difference. The narrower switches of note 20 are the direct cure to try on this layout.
+THD followed the coupling between neighbours far more than the totals, and HD2 is still the largest harmonic. The cutoff at code 12 fell by 1.8%, with more wiring on LP and BP and less on the B pairs' coupled gates, and the trim law kept its span and its steps. The biquad alone reads 10.01 MHz at code 12 at typical, 8.09 MHz at slow_hot and 9.87 MHz at fast_hot (biquad_f0, `signoff run signoff/biquad.toml` at commit 38a8012, which passes DRC, LVS and its row), against 10.10, 8.12 and 10.08 MHz with the mirrored halves alone. The wake-up error moved the other way. Its tail decays over about 15 us at both corners, as the R_B C_C tail does, and it grew by a factor of 1.7 at typical and 1.4 at fast_hot, while the N halves' coupled gates lost 130 to 160 fF of wiring. The unequal halves were therefore not its cause. A likely reading, not yet tested by a run, is that the charge that the precharge switches throw onto VBC (note 20) now lands on gates with less capacitance, so each keeps a larger error, and the held input sets the pairs' currents apart, so the error reaches the difference. The narrower switches of note 20 are the direct cure to try on this layout.
 
 ## 23 The CMFB loop bench lost its operating point at slow_cold once drawn
 
