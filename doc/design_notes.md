@@ -201,12 +201,13 @@ Every partner pair of G2, G3 and G4 now lies within 6.2 fF, and so within the la
 
 ### 22.3 What it moved
 
-The whole filter gave the figures below with the new GDS (signoff sim, extracted biquad, other blocks from their schematics, nominal runs). The column before is the whole sign-off run at commit 8dc9587.
+The whole filter gave the figures below with the new GDS (signoff sim, extracted biquad, other blocks from their schematics, nominal runs unless named). The column before is the whole sign-off run at commit 8dc9587.
 
 | Figure, typical unless named | Before | Halves mirrored (e5be86b) | Halves mirrored, pairs shielded (e4ab6ea) |
 |---|---|---|---|
 | THD (dBc) | -53.7 | -55.3 | -66.7 |
 | HD2, HD3 (dBc) | -53.8, -74.0 | -55.3, -77.1 | -67.7, -74.8 |
+| THD, five mismatch samples (dBc) | -51.8 to -54.4 | | -60.6 to -68.1 |
 | wake_settle at 2 us (%) | 1.25 | 1.71 | 2.16 |
 | wake_settle at 10 us (%) | 0.61 | 0.88 | 1.10 |
 | wake_settle at 2 us, fast_hot (%) | 2.47 | | 3.39 |
