@@ -10,7 +10,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings crossings-filter plots results gds layout-plot clean
+.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings crossings-filter plots results gds halves layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -83,6 +83,11 @@ export KLAYOUT_PATH
 
 gds:
 	klayout -zz -t -r layout/biquad.py
+
+# P nets against their N partners, from the netlist that signoff run
+# signoff/biquad.toml extracts
+halves:
+	$(PYTHON) tools/halves.py
 
 layout-plot: gds
 	klayout -zz -t -r layout/plot.py
