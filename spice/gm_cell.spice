@@ -45,26 +45,31 @@ XM1    x    IN   S    S    sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=8
 
 * low-voltage mirror of the follower drain current
 * Long devices over 3 kohm of rppd keep the mirror noise near 8 nV/rtHz.
+* MN2 and its R_D are scaled by 0.95 against MN1, so MN2 sinks the follower
+* current without most of the MF current that MN1 also carries.
 XMN1   x    gn   dn1  VSS  sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRD1   dn1  VSS  VSS  rppd w=2u l=23u b=0
-XMN2   kn   gn   dn2  VSS  sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XRD2   dn2  VSS  VSS  rppd w=2u l=23u b=0
+XMN2   kn   gn   dn2  VSS  sg13_hv_nmos w=19u l=2u ng=2 as=6.46p ad=6.46p ps=39.36u pd=39.36u
+XRD2   dn2  VSS  VSS  rppd w=2u l=24.2u b=0
 * wide for a low saturation voltage at the output
 XMNC   OUT  VCN  kn   VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 
 * flipped follower that holds the follower drain still
 * MF shares its gate with MNC, so the drains of MN1 and MN2 sit within tens of
-* mV of each other, both clear of the knee, and the mirror stays accurate. The
-* 1.25 uA that MF adds to MN1 is returned to the output by a matched source.
-* 0.3u puts the MN1 drain about 30 mV below the MN2 drain, where HD3 is lowest
-XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* An eighth of the VBP device, 1.25 uA. Both sources add their noise to the
-* output, and at 2.5 uA they gave 3% of the pair's noise power (gm_cell_noise,
-* slow_hot, schematic).
-XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mV of each other, both clear of the knee, and the mirror stays accurate.
+* MF scales with MFB, so the MN1 drain stays 30 to 40 mV below the MN2 drain,
+* where HD3 is lowest
+XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.96u l=0.5u ng=1 as=0.3264p ad=0.3264p ps=2.6u pd=2.6u
+* MFB alone pulls the mirror gate up, so it is sized for the test ring. About
+* 4 uA lets the gate, near 0.3 pF once drawn, rise at 13 V/us, which a 300 mV
+* ring at 10 MHz needs. At 1.25 uA the mirror slewed and the ring ran a
+* quarter below the cutoff.
+XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMFS   gn   ENB  fb   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFZ   gn   ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFR   fr   VBP  VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MFR returns only what the MN2 ratio leaves, about 0.3 uA. Returning all
+* of MF's current here would pass the active-power limit.
+XMFR   fr   VBP  VDDA VDDA sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFRS  OUT  ENB  fr   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * off-state keepers, minimum size
@@ -136,17 +141,17 @@ XWK    VDDA VSS enab enbb awake gm_cell_nand
 * pair A
 XAP    VDDA VSS INAP INAN sap OUTP VCP VCN VBP VBC ENA enab prea preab gm_cell_side
 XAN    VDDA VSS INAN INAP san OUTN VCP VCN VBP VBC ENA enab prea preab gm_cell_side
-* 3.2 kohm sets Gm near 213 uS with k near 0.6
+* 3.2 kohm sets Gm near 207 uS with k near 0.6
 XRSA   sap  san  VSS  rppd w=2u l=24.5u b=0
-* 0.38 pF across R_S leads by about the phase that the replica and mirror
-* paths lag at 10 MHz, which would otherwise raise the biquad Q
-XCSA   sap  san  cap_cmim w=16u l=16u
+* 0.73 pF across R_S leads by about the phase that the replica and mirror
+* paths lag at 10 MHz once drawn, which would otherwise raise the biquad Q
+XCSA   sap  san  cap_cmim w=22u l=22u
 
 * pair B, opposite sign
 XBP    VDDA VSS INBP CCBN sbp OUTN VCP VCN VBP VBC ENB enbb preb prebb gm_cell_side
 XBN    VDDA VSS INBN CCBP sbn OUTP VCP VCN VBP VBC ENB enbb preb prebb gm_cell_side
 XRSB   sbp  sbn  VSS  rppd w=2u l=24.5u b=0
-XCSB   sbp  sbn  cap_cmim w=16u l=16u
+XCSB   sbp  sbn  cap_cmim w=22u l=22u
 
 * ----------------------------------------------------------------------------
 * Common-mode control
