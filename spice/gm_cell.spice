@@ -45,12 +45,12 @@ XM1    x    IN   S    S    sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=8
 
 * low-voltage mirror of the follower drain current
 * Long devices over 3 kohm of rppd keep the mirror noise near 8 nV/rtHz.
-* MN2 and its R_D are scaled by 0.95 against MN1, so MN2 sinks the follower
+* MN2 and its R_D are scaled by 0.96 against MN1, so MN2 sinks the follower
 * current without most of the MF current that MN1 also carries.
 XMN1   x    gn   dn1  VSS  sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRD1   dn1  VSS  VSS  rppd w=2u l=23u b=0
-XMN2   kn   gn   dn2  VSS  sg13_hv_nmos w=19u l=2u ng=2 as=6.46p ad=6.46p ps=39.36u pd=39.36u
-XRD2   dn2  VSS  VSS  rppd w=2u l=24.2u b=0
+XMN2   kn   gn   dn2  VSS  sg13_hv_nmos w=19.3u l=2u ng=2 as=6.562p ad=6.562p ps=39.96u pd=39.96u
+XRD2   dn2  VSS  VSS  rppd w=2u l=23.9u b=0
 * wide for a low saturation voltage at the output
 XMNC   OUT  VCN  kn   VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 
@@ -59,12 +59,12 @@ XMNC   OUT  VCN  kn   VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=8
 * mV of each other, both clear of the knee, and the mirror stays accurate.
 * MF scales with MFB, so the MN1 drain stays 30 to 40 mV below the MN2 drain,
 * where HD3 is lowest
-XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.96u l=0.5u ng=1 as=0.3264p ad=0.3264p ps=2.6u pd=2.6u
+XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.72u l=0.5u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 * MFB alone pulls the mirror gate up, so it is sized for the test ring. About
-* 4 uA lets the gate, near 0.3 pF once drawn, rise at 13 V/us, which a 300 mV
-* ring at 10 MHz needs. At 1.25 uA the mirror slewed and the ring ran a
-* quarter below the cutoff.
-XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* 3 uA lets the gate, near 0.3 pF once drawn, rise at 10 V/us, which the test
+* ring of 220 to 250 mV at 10 MHz needs. At 1.25 uA the mirror slewed and the
+* ring ran a quarter below the cutoff.
+XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMFS   gn   ENB  fb   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFZ   gn   ENB  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MFR returns only what the MN2 ratio leaves, about 0.3 uA. Returning all

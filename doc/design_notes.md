@@ -163,6 +163,68 @@ Attempt A removes much of the small-signal lag and brings the peak of LP/N1 at f
 
 Tracking within 3% needs a mirror that does not slew at the test amplitude and whose small-signal lag at 10 MHz stays within about 1 deg of its design value over the corners, on the drawn cell. Attempt C shows that this closes most of the gap at fast_hot and leaves the normal-mode Q, which the loop's lag does not explain alone, since the same loop is damped in test mode. G4's damping in normal mode reaches it through the TEST switches and the drawn g4p, g4n, g4cp and g4cn wiring (0.28 to 0.35 pF each), and the B pairs' coupled gates carry more wiring than the A pairs' (0.37 to 0.50 pF against 0.13 to 0.29 pF), which lowers their k. Neither was measured apart. The flipped follower's current (set at 1.25 uA for noise) and the capacitance of the mirror gate are the levers, and the noise row at slow_hot, which is already short, bounds the first. With the loop's own damping small and positive in test mode, G4 and the limiter can set the amplitude in the range that the limiter was sized for. C1 also needs a share of capacitance that, like the wiring, does not follow the capacitor corner, so that the real pole tracks the natural frequency.
 
+### 21.4 Where the active power goes
+
+The power bench read 6.41 mW at typical at commit 0969f1f (1.942 mA from VDDA, extracted biquad), so 28 uA is left under the 6.5 mW row. The branches below come from the operating point of one schematic cell at typical (pair A driven as G3, outputs held at 1.0 V). Twelve sides are enabled in normal mode: both pairs of G1 and G2, pair A of G3 and pair B of G4.
+
+| Branch at typical | Each side or source | Count | Total (uA) |
+|---|---|---|---|
+| MC through R_C | 71 uA | 12 | 852 |
+| replica MR through R_R | 71 uA | 12 | 852 |
+| MFB | 1.25 uA | 12 | 15 |
+| MFR | 1.25 uA | 12 | 15 |
+| fixed output sources MSP and MSN | 10 uA | 8 | 80 |
+| bias, CMFBs, wake timer, comparator and the rest | | | about 130 |
+
+MC and the replica set Gm and its linearity, and the fixed sources set the CMFB's balance, so none of them can pay for a faster mirror. MFR can. It only returns to the output the MF current that MN1 carries and MN2 copies. If MN2 and its R_D are scaled by I_F / (I_F + I_MF), with I_F the follower current, MN2 copies the follower current alone, and MFR's 15 uA pays for most of a larger MFB. The scaling leaks (1 - k) of the follower's signal current into the output, which lowers Gm by about 2%, and the DC error that is left is common to both outputs, where the CMFB takes it (0.1 to 0.25 uA a side over the four corners, cell operating point).
+
+### 21.5 Mirror options on one cell
+
+The options were first compared on one schematic cell in plain ngspice decks built from gm_cell_phase and gm_cell_noise. The transient deck adds estimated wiring to each side (88 fF on gn, 146 fF on cr, 250 fF on gc and 128 fF on x), drives pair A with a 10 MHz sine, and reads Gm and its lag from the fundamental of the output current over four periods. Amplitudes are differential peaks at the input. Noise is the pair's input-referred noise at 1 MHz at slow_hot, without the added wiring.
+
+| Cell at 10 MHz | as drawn | MN1, MN2 at 10u/1u | MFB 4 uA, MN2 ratio |
+|---|---|---|---|
+| lag, 10 mV, typical (deg) | 2.86 | 1.26 | 1.93 |
+| lag, 300 mV, typical (deg) | 11.17 | 2.20 | 2.27 |
+| Gm, 300 mV against 10 mV, typical | -17% | 0% | 0% |
+| lag, 10 mV, fast_hot (deg) | 5.44 | 2.94 | 3.59 |
+| lag, 300 mV, fast_hot (deg) | 12.94 | 4.93 | 4.50 |
+| Gm, 450 mV against 10 mV, fast_hot | -35% | -18% | -3% |
+| lag, 300 mV, slow_cold (deg) | 8.65 | | 0.97 |
+| noise, slow_hot (nV/rtHz) | 17.66 | 18.40 | 17.58 |
+| supply, one cell, typical (uA) | 367.2 | 367.2 | 370.8 |
+
+The cell as drawn loses a sixth of its Gm at 300 mV and lags 11 deg, which is the slew of note 21.1. Both cures remove it at 300 mV. Smaller mirror devices cost no current, but the mirror's flicker noise at 1 MHz rises with the smaller gate area (the mirror's share from 9.39 to 10.51 nV/rtHz), and the mirror carries about 29% of the filter's noise power at slow_hot (note 18), so this was not kept. Three ways of winning the noise back were tried and not kept.
+
+- R_D at 30u with MN1 and MN2 at 14u/1u or 20u/1u gave 17.88 and 17.80 nV/rtHz, but the mirror gate then swings further for the same current and slewed again (8.1 and 8.4 deg at 300 mV at fast_hot).
+- MF at 0.6u/1u and MFB and MFR at 2u/4u, which keeps their currents with less flicker, slowed the flipped follower (fast_hot lag at 300 mV from 4.93 to 6.45 deg for the longer MF and 5.67 deg for the longer sources).
+- MN1 and MN2 at 6u/0.6u lag 3.00 deg at 300 mV at fast_hot, but read 19.98 nV/rtHz.
+
+MFB at about 4 uA (3.2u, with MF at 0.96u so that the MN1 drain stays 30 to 40 mV below the MN2 drain), MN2 at 19u with R_D2 at 24.2u (a ratio of 0.95), and MFR at 0.5u/4u (about 0.3 uA) keep the mirror's area and noise, and the lower MFR current takes a little noise out. MN2 and R_D2 are drawn at the same ratio, so LVS matches. With C_S at 22u square (0.73 pF) instead of 16u, the small-signal lag of the same cell is 0.19 deg at typical, 2.25 at fast_hot, -1.38 at slow_cold and 0.13 at slow_hot.
+
+### 21.6 Faster pull-up on the extracted biquad, 4 uA
+
+The cell of 21.5 (MFB about 4 uA, MN2 ratio, C_S 0.73 pF) was drawn (make gds, then DRC and LVS clean in signoff run signoff/biquad.toml --only drc,lvs) and simulated with the sign-off benches on the extracted biquad (signoff sim, commit 6a43b5c). The cutoff at code 12 comes from the trimrange deck's code-12 sweep, and that bench was stopped after code 13.
+
+| Figure, code 12 | as drawn, typical | 4 uA, typical | as drawn, fast_hot | 4 uA, fast_hot |
+|---|---|---|---|---|
+| test ring, G4 and limiter on | below 7.9 MHz, 430 mV | 9.66 MHz, 219 mV | 7.70 MHz, 405 mV | 10.38 MHz, 241 mV |
+| ring growth with G4 on, a period | | 1.38 | | 1.46 |
+| ring with G4 held off, a period | | 0.62 | | 0.828 |
+| g4_start_margin | | 1.67, by hand | | 3.02 |
+| -3 dB cutoff, whole filter | 10.79 MHz | 9.84 MHz | 12.72 MHz | 11.56 MHz |
+| ring against the cutoff | | -1.8% | | -10.3% |
+
+At typical the bench gave no start margin. With G4 held off the ring decays by 0.62 a period and falls below the 0.77 mV offset of LP before the fourth rise after 3.3 us, so the measure finds no crossing. The decay was read instead from the peaks of the same transient in a plain copy of the deck (3.1 to 3.8 us, 0.606 to 0.632 a period), and the margin above is computed from it with the bench's formula. At typical the ring is within 3% of the cutoff, and at both corners the amplitude is inside the 150 to 300 mV of the test-amplitude row, set by G4 and the limiter as they were sized. At fast_hot the ring sits 10.3% below the cutoff, close to attempt C, so the rest of the error at fast_hot does not come from the slew. The other rows read as follows (signoff sim, extracted biquad, commit 6a43b5c).
+
+| Row | Before | 4 uA | Limit |
+|---|---|---|---|
+| active power, typical (mW) | 6.41 | 6.53 | 6.5 |
+| noise at 1 MHz, slow_hot (nV/rtHz) | 35.89 | 35.68 | 35 |
+| THD, typical (dBc) | -52.7 | -53.17 | -40 |
+
+The power bench reads 36 uA more than before, against the 21 uA that the cell operating point predicts, so the active-power row is missed by 0.03 mW, and this step was not kept. The difference was not traced.
+
 ## 22 The drawn halves of each cell were not wired alike
 
 The extracted biquad of the whole sign-off run at commit 8dc9587 carries more wiring on the N half of every gm_cell than on the P half. The A pair's coupled gates see 126 to 128 fF against 287 to 292 fF, the B pair's 367 to 375 fF against 495 to 502 fF, the follower sources 99 fF against 149 fF, and LP 1097 fF against 1148 fF. The devices of the two halves are placed as mirror images, but their tracks are assigned in order, so the N nets run longer. On a 3.1 pF C_C the coupled-gate wiring alone divides the input by about 4% on one side and 9% on the other. THD on the extracted biquad is -51.8 to -55.5 dBc at the four corners and five samples, almost all of it second harmonic, against -74.8 dBc on the schematic at typical. The wake-up error at 2 us is 1.25% at typical and 2.47% at fast_hot, against 0.45% and 1.09% on the schematic. Both point to unequal halves, since a step or a signal common to both sides then leaks into the difference, but neither has been rerun with mirrored wiring yet. The fix is to route each half on tracks mirrored about the cell's axis and to compare every P net with its N partner in the extracted netlist.
