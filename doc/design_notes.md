@@ -225,6 +225,18 @@ At typical the bench gave no start margin. With G4 held off the ring decays by 0
 
 The power bench reads 36 uA more than before, against the 21 uA that the cell operating point predicts, so the active-power row is missed by 0.03 mW, and this step was not kept. The difference was not traced.
 
+### 21.7 Faster pull-up on the extracted biquad, 3 uA (kept)
+
+MFB at 2.4u (about 3 uA) with MF at 0.72u, MN2 at 19.3u and R_D2 at 23.9u (a ratio of 0.96), and MFR and C_S as in 21.6, are the kept design. DRC and LVS are clean. The power bench reads 6.48 mW at typical (signoff sim, extracted biquad, commit e691290). At fast_hot the test ring with G4 and the limiter on reads 10.35 MHz at 280 mV, it grows by 1.57 a period while small and decays by 0.850 a period with G4 held off, and the start margin is 3.79 (biquad_margin, same run). The same cell alone at fast_hot (deck of 21.5) lags 2.59 deg at 10 mV and 3.94 deg at 300 mV, with Gm 1% lower at 300 mV. The typical biquad_margin, trimrange, noise and THD benches were not run on this step, and the figures of 21.6 stand in for them.
+
+### 21.8 Open
+
+At typical the ring sits within 3% of the cutoff, but at fast_hot it is still about 10% below it, as in attempt C. The slew is gone at both corners, so the rest is the normal-mode Q and the real pole at fast_hot described in 21.3. In the cell alone the small-signal lag is about 2 deg larger at fast_hot than at typical, worth about 4.6% of the cutoff by the rule of 21.1. C_S moves every corner alike, so a lead that grows toward fast_hot, or a lag that shrinks there, is still needed, and the terms outside the cell (G4's drawn wiring, the B pairs' coupled-gate wiring and the share of C1 that follows the capacitor corner) were not measured apart.
+
+The lead of C_S damps the test-mode loop on its own. At typical the start margin is 1.67 against the row's 1.5, and the cell at slow_cold leads more (-1.38 deg), so the slow corners of biquad_margin must be run. The bench's G4-off measure finds no crossing once the decay is this strong, so its row gives no figure at typical until the measure reads the decay against the LP offset or from peaks.
+
+The whole trim law (span and steps over all 32 codes), the trim bench's counts, wake, cmfb, pd and cell_thd were not run on either step.
+
 ## 22 The drawn halves of each cell were not wired alike
 
 The extracted biquad of the whole sign-off run at commit 8dc9587 carries more wiring on the N half of every gm_cell than on the P half. The A pair's coupled gates see 126 to 128 fF against 287 to 292 fF, the B pair's 367 to 375 fF against 495 to 502 fF, the follower sources 99 fF against 149 fF, and LP 1097 fF against 1148 fF. The devices of the two halves are placed as mirror images, but their tracks are assigned in order, so the N nets run longer. On a 3.1 pF C_C the coupled-gate wiring alone divides the input by about 4% on one side and 9% on the other. THD on the extracted biquad is -51.8 to -55.5 dBc at the four corners and five samples, almost all of it second harmonic, against -74.8 dBc on the schematic at typical. The wake-up error at 2 us is 1.25% at typical and 2.47% at fast_hot, against 0.45% and 1.09% on the schematic. Both point to unequal halves, since a step or a signal common to both sides then leaks into the difference, but neither has been rerun with mirrored wiring yet. The fix is to route each half on tracks mirrored about the cell's axis and to compare every P net with its N partner in the extracted netlist.
