@@ -62,7 +62,7 @@ XMNC   OUT  VCN  kn   VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=8
 XMF    gn   VCN  x    VSS  sg13_hv_nmos w=0.72u l=0.5u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 * MFB alone pulls the mirror gate up, so it is sized for the test ring. About
 * 3 uA lets the gate, near 0.3 pF once drawn, rise at 10 V/us, which the test
-* ring of 220 to 250 mV at 10 MHz needs. At 1.25 uA the mirror slewed and the
+* ring of 220 to 280 mV at 10 MHz needs. At 1.25 uA the mirror slewed and the
 * ring ran a quarter below the cutoff.
 XMFB   fb   VBP  VDDA VDDA sg13_hv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMFS   gn   ENB  fb   VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

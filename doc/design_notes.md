@@ -231,7 +231,7 @@ MFB at 2.4u (about 3 uA) with MF at 0.72u, MN2 at 19.3u and R_D2 at 23.9u (a rat
 
 ### 21.8 Open
 
-At typical the ring sits within 3% of the cutoff, but at fast_hot it is still about 10% below it, as in attempt C. The slew is gone at both corners, so the rest is the normal-mode Q and the real pole at fast_hot described in 21.3. In the cell alone the small-signal lag is about 2 deg larger at fast_hot than at typical, worth about 4.6% of the cutoff by the rule of 21.1. C_S moves every corner alike, so a lead that grows toward fast_hot, or a lag that shrinks there, is still needed, and the terms outside the cell (G4's drawn wiring, the B pairs' coupled-gate wiring and the share of C1 that follows the capacitor corner) were not measured apart.
+With the 4 uA step the ring at typical sits within 3% of the cutoff, but at fast_hot it is still about 10% below it with either step, as in attempt C. The slew is gone at both corners, so the rest is the normal-mode Q and the real pole at fast_hot described in 21.3. In the cell alone the small-signal lag is about 2 deg larger at fast_hot than at typical, worth about 4.6% of the cutoff by the rule of 21.1. C_S moves every corner alike, so a lead that grows toward fast_hot, or a lag that shrinks there, is still needed, and the terms outside the cell (G4's drawn wiring, the B pairs' coupled-gate wiring and the share of C1 that follows the capacitor corner) were not measured apart.
 
 The lead of C_S damps the test-mode loop on its own. At typical the start margin is 1.67 against the row's 1.5, and the cell at slow_cold leads more (-1.38 deg), so the slow corners of biquad_margin must be run. The bench's G4-off measure finds no crossing once the decay is this strong, so its row gives no figure at typical until the measure reads the decay against the LP offset or from peaks.
 
