@@ -411,7 +411,7 @@ class Block:
             pins, right = [], 0.0
             for column, (side, net) in enumerate(slots):
                 device = pcell("cmim", w=um(side), l=um(side))
-                x = 1.5 + column * pitch + (pitch - snap(side)) / 2
+                x = 1.7 + column * pitch + (pitch - snap(side)) / 2
                 place(cell, device, x, centre - snap(side) / 2)
                 right = x + boxes(device, "tm1")[0].right
                 pins.append((x + snap(side) / 2, centre, net, "m5"))

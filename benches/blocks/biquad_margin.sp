@@ -23,24 +23,34 @@ option method=gear
 * ----------------------------------------------------------------------------
 * Small-signal ring, G4 on and off
 * ----------------------------------------------------------------------------
-* The first three periods from 3.3 us, while the ring is under 30 mV
+* The first three periods from 3.3 us, while the ring is under 30 mV. With
+* G4 off the ring decays below LP's own offset (about 1 mV) within a few
+* periods, so it is read against the mean of its tail, 5.0 to 5.3 us, where
+* it has died out. With G4 on it grows and is read against zero.
 foreach g 1 0
   alterparam g4on = $g
   reset
   if $g = 1
     tran 1n 10u 0 1n uic
   else
-    tran 1n 4.3u 0 1n uic
+    tran 1n 5.3u 0 1n uic
   end
   let vd = v(lpp) - v(lpn)
-  meas tran ta when vd=0 rise=1 from=3.3u
-  meas tran tb when vd=0 rise=4 from=3.3u
+  if $g = 1
+    let vtail = 0
+  else
+    meas tran vtail avg vd from=5.0u to=5.3u
+  end
+  let vr = vd - vtail
+  meas tran ta when vr=0 rise=1 from=3.3u
+  meas tran tb when vr=0 rise=4 from=3.3u
   let period = (tb - ta)/3
-  let a0 = vecmax(vd*(time ge ta)*(time lt ta + period))
-  let a3 = vecmax(vd*(time ge ta + 3*period)*(time lt ta + 4*period))
+  let a0 = vecmax(vr*(time ge ta)*(time lt ta + period))
+  let a3 = vecmax(vr*(time ge ta + 3*period)*(time lt ta + 4*period))
   let growth = (a3/a0)^(1/3)
   let a0_mv = 1e3*a0
-  echo "g4on_$g growth_per_period = $&growth from_mv = $&a0_mv"
+  let tail_mv = 1e3*vtail
+  echo "g4on_$g growth_per_period = $&growth from_mv = $&a0_mv tail_mv = $&tail_mv"
   if $g = 1
     let g_on = growth
     set g_on = "$&g_on"
