@@ -367,3 +367,9 @@ After the PD pulse the filter reaches its normal state as in the wake bench. Aft
 The cause is the wake timer, which runs its sequence while VDDA is still rising. Plain decks of the start-up bench with the biquad from its schematic (build/diag/startup_sc and startup_fh, same corner headers) show PREN and PRE from 0.83 to 1.10 us and 0.83 to 1.34 us at fast_hot, while VDDA is still at 2.4 V, and 1.00 to 1.79 us and 1.00 to 2.26 us at slow_cold, where VDDA reaches 3.0 V at 2.0 us and VBC is still 45 mV short of its final value when PRE ends. VBC is a diode drop below VDDA, and the coupled gates keep the voltage that they had when PRE ended, since C_C holds them to nodes whose common mode is fixed against VSS. As VDDA rises further, each MC's gate-source voltage grows by the same step. At fast_hot N1 rose to 2.9 V and the coupled gates of G2's A pair to 3.64 V, above VDDA, and they then return through R_B C_C (8 to 18 us). Any later step of VDDA acts on the coupled gates in the same way, which the low-frequency supply rejection of the cell does not cover.
 
 A slew detector on VDDA that holds the filter in power-down while the supply rises was considered and not built. To catch the bench's 2 us ramp its time constant must be about 3 us, and it would then hold every bench whose PD falls 0.5 us after a 0.5 us ramp for about 4 us. A detector that mirrors the capacitor's current into a resistor releases as soon as the ramp ends, but it also responds to supply ripple in normal operation (a 50 mV ripple at 10 MHz has the slope of the bench's ramp), so it would need a latch that arms it only until the first wake-up. A level detector below the 3.0 V minimum supply releases while a 3.6 V supply is still rising. None of these is a cure as it stands, and the rows startup_cm and startup_settle stay listed. Until a power-on hold that waits for VDDA to settle is designed, PD must be held high while VDDA rises, and a wake-up then gives the wake bench's figures.
+
+## 26 Bit 4 of the drawn C2 array stepped past its law at fast_hot
+
+Moving the array columns 0.2 um further from the row stripe's riser, for the TopMetal1 spacing, changed the wiring of bit 4's bottom plates. `signoff run signoff/cap_array.toml` at commit ca13497 then gave a largest step error of 0.179 units at fast_hot against 0.15, from code 15 to 16, with bit 4's own step 0.188 units above its law there, 0.055 above at typical and 0.057 below at slow_hot. Bit 4's wiring does not follow the MIM corner, and the bench takes its unit from the span, so bit 4's error moves with the capacitor corner.
+
+The fix refits XC2's bit-4 residue wu4 from 0.1915 to 0.1857, which shares the error between the two hot corners. After `make gds` the same sign-off gave largest step errors of 0.022 units at typical, 0.120 at slow_hot and 0.121 at fast_hot. Two other values were run the same way and not kept: 0.1875 gave 0.141 at fast_hot and 0.100 at slow_hot, and 0.1840 gave 0.102 and 0.139. XC3's residues were not refit, because no bench draws and runs XC3's array alone; its law is seen only through trimrange on the extracted biquad.
