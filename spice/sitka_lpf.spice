@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
-XLPD VDDA VDDD VSS PD    pda   pdb   level_shift
+XLPD VDDA VDDD VSS PD    pdl   pdlb  level_shift
 XLTS VDDA VDDD VSS TEST  testa testb level_shift
 XLT0 VDDA VDDD VSS TRIM0 t0    t0b   level_shift
 XLT1 VDDA VDDD VSS TRIM1 t1    t1b   level_shift
@@ -20,7 +20,9 @@ XLT4 VDDA VDDD VSS TRIM4 t4    t4b   level_shift
 * Bias, wake-up and mode
 * ----------------------------------------------------------------------------
 XBIAS VDDA VSS IREF pda testa pre vbn vbp vcm vbc vbct vcp vcn pre4 bias
-XWAKE VDDA VSS pda testa pre pre4 vbp pren wake_timer
+* pda and pdb come from the wake timer, which holds them in power-down while
+* VDDA rises at power-up.
+XWAKE VDDA VSS pdl testa pre pre4 vbp pren pda pdb wake_timer
 XMODE VDDA VDDD VSS pda testa testb pre pre4 eng2a preg2a preg4 arm ARMD mode_logic
 
 * ----------------------------------------------------------------------------

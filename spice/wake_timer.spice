@@ -9,16 +9,70 @@
 * falls and ends PRE, so the filter has a lead of its own to settle before
 * the coupled gates are released. The PRE4 ramp is parked at VDDA in
 * power-down, so a wake-up with TEST low gives no PRE4 pulse.
+*
+* The power-on hold adds to the pin's power-down (PDL) while VDDA rises, and
+* the held PD and PDB are what the rest of the filter sees. The slew
+* detector mirrors the current of a capacitor from VDDA into a resistor, so
+* it releases as soon as the supply stops rising. It is armed at power-up and
+* disarmed for good once the first wake-up has ended PRE, so supply ripple in
+* normal operation is ignored.
 
-.subckt wake_timer VDDA VSS PD TEST PRE PRE4 VBP PREN
+.subckt wake_timer VDDA VSS PDL TEST PRE PRE4 VBP PREN PD PDB
 
 * ----------------------------------------------------------------------------
 * Input inverters
 * ----------------------------------------------------------------------------
-XIPP  pdb   PD   VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XIPN  pdb   PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XIPP  pdlb  PDL  VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XIPN  pdlb  PDL  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XITP  testb TEST VDDA VDDA sg13_hv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XITN  testb TEST VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Supply slew detector
+* ----------------------------------------------------------------------------
+* 0.25 pF gives 0.38 uA at the slowest ramp of the benches (3.0 V
+* in 2 us). The diode's current decays roughly as C nVt / t once the ramp
+* ends, so the hold drops within about 0.1 us.
+XCS   sense VDDA cap_cmim w=13u   l=13u
+XMS1  sense sense VSS  VSS  sg13_hv_nmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* 1:8 mirror into 2 Mohm trips near 0.1 uA of capacitor current (0.7 V/us).
+* A larger resistor with a smaller ratio sets the same trip, but its own
+* capacitance then slows the release to about 0.5 us at slow_cold.
+XMS2  holdb sense ns   VSS  sg13_hv_nmos w=8u   l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+XMSA  ns    arm   VSS  VSS  sg13_hv_nmos w=2u   l=0.5u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XRSH  VDDA  holdb VSS  rhigh w=0.5u l=67u b=9
+
+* ----------------------------------------------------------------------------
+* Arming latch
+* ----------------------------------------------------------------------------
+* The plates pull arm up with VDDA and hold armb at VSS while the latch is
+* still off, so every power-up starts armed. The latch is weak and long, so
+* the disarm stack wins only with its gates driven hard.
+XCAU  arm   VDDA cap_cmim w=10u   l=10u
+XCAD  armb  VSS  cap_cmim w=10u   l=10u
+XLAP  arm   armb VDDA VDDA sg13_hv_pmos w=0.5u l=2u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLAN  arm   armb VSS  VSS  sg13_hv_nmos w=0.5u l=2u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLBP  armb  arm  VDDA VDDA sg13_hv_pmos w=0.5u l=2u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLBN  armb  arm  VSS  VSS  sg13_hv_nmos w=0.5u l=2u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* disarm once awake with the Z ramp tripped, that is after PRE has ended
+XZIP  tripz tripzb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XZIN  tripz tripzb VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XDA1  arm   tripz  nda  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XDA2  nda   PDB    VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Held power-down
+* ----------------------------------------------------------------------------
+* pdi = PDL or hold, as NAND(pdlb, holdb)
+XHDP1 pdi   pdlb  VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XHDP2 pdi   holdb VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XHDN1 pdi   pdlb  nhd  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XHDN2 nhd   holdb VSS  VSS  sg13_hv_nmos w=1u l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* level shifter's output sizes, for every cell's power-down gates
+XHBP  PDB   pdi   VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XHBN  PDB   pdi   VSS  VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p  ps=4.68u  pd=4.68u
+XHAP  PD    PDB   VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XHAN  PD    PDB   VSS  VSS  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
 * PREN ramp
