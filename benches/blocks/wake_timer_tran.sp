@@ -29,10 +29,11 @@ XUBP vbp pdbb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 * ----------------------------------------------------------------------------
 * Timer and loads
 * ----------------------------------------------------------------------------
-XWT  vddt 0 pd test pre pre4 vbp pren wake_timer
+XWT  vddt 0 pd test pre pre4 vbp pren pdh pdhb wake_timer
 CPRE  pre  0 0.5p
 CPREN pren 0 0.1p
 CPRE4 pre4 0 0.2p
+CPDHB pdhb 0 1p
 
 .control
 set num_threads=1
