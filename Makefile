@@ -10,7 +10,7 @@ CORNER  ?= typical
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings crossings-filter plots results gds halves layout-plot clean
+.PHONY: setup response bench signoff check test rtl pending trim-corners retrim-corners startup-corners testmode-corners signoff-full crossings crossings-filter crossings-array plots results gds halves layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -43,6 +43,8 @@ results:
 
 # benches that do not fit in CI, one folder a corner
 CORNERS = typical slow_cold slow_hot fast_hot
+space := $(subst ,, )
+comma := ,
 outside_ci = for corner in $(2); do \
 	signoff sim $(FULL) $(1) --corner $$corner --out build/$(1)/$$corner || exit 1; done
 
@@ -63,7 +65,7 @@ signoff-full: gds
 	signoff run $(FULL)
 
 # every block bench at the crossings of the ranges, outside CI
-crossings:
+crossings: gds
 	$(PYTHON) tools/crossings.py
 
 # the whole filter's wake-up at the crossings, biquad extracted
@@ -73,6 +75,11 @@ crossings-filter: $(addprefix crossing-wake-,slow_cold $(CROSSINGS))
 
 crossing-wake-%: gds
 	signoff sim $(CROSS) wake --corner $* --out build/crossings/wake/$*
+
+# XC2's drawn array alone at the crossings and slow_cold, extracted
+crossings-array: gds
+	signoff sim signoff/full/cap_array_crossings.toml cap_array_law \
+		--corner slow_cold,$(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/cap_array
 
 # ----------------------------------------------------------------------------
 # Layout

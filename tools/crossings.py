@@ -31,6 +31,7 @@ CROSSINGS = (
 FILTER_BENCHES = ("wake",)
 
 CELLS = spicerun.LEAF_BLOCKS + ("biquad", "sitka_lpf")
+ARRAY_NETLIST = os.path.join(spicerun.ROOT, "build", "gds", "cap_array_c2.spice")
 
 
 # ----------------------------------------------------------------------------
@@ -50,6 +51,8 @@ def header(mos, passives, vdda, vddd, temperature):
              f".param vdd={vdda}",
              f".param vddd={vddd}"]
     lines += [f".include {spicerun.ROOT}/spice/{cell}.spice" for cell in CELLS]
+    # XC2's array alone, which cap_array_law instantiates; make gds writes it
+    lines.append(f".include {ARRAY_NETLIST}")
     return "\n".join(lines) + "\n"
 
 
@@ -60,7 +63,9 @@ def deck(path, head):
 
 
 def benches():
-    found = sorted(glob.glob(os.path.join(spicerun.ROOT, "benches", "blocks", "*.sp")))
+    # a fixture is included by the benches that use it and is no bench itself
+    found = sorted(path for path in glob.glob(os.path.join(spicerun.ROOT, "benches", "blocks", "*.sp"))
+                   if not path.endswith("_fixture.sp"))
     found += [os.path.join(spicerun.ROOT, "benches", f"{name}.sp") for name in FILTER_BENCHES]
     if not found:
         raise RunError("no block benches")
@@ -100,6 +105,8 @@ def run_one(crossing, bench):
 
 
 def main():
+    if not os.path.isfile(ARRAY_NETLIST):
+        raise SystemExit(f"crossings: no {ARRAY_NETLIST}; run make gds first")
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in benches()]
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -8,7 +8,7 @@ filter_op_awake: operating point of the whole filter awake in normal mode
 * operating point, which can run for most of an hour.
 
 .include $ROOT/spice/sitka_lpf.spice
-.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 iref_rest=10u iref_on=1
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0 ramp=0 iref_rest=10u iref_on=1
 .include $ROOT/benches/fixture.sp
 
 VPD   pd   0 0

@@ -366,7 +366,17 @@ After the PD pulse the filter reaches its normal state as in the wake bench. Aft
 
 The cause is the wake timer, which runs its sequence while VDDA is still rising. Plain decks of the start-up bench with the biquad from its schematic (build/diag/startup_sc and startup_fh, same corner headers) show PREN and PRE from 0.83 to 1.10 us and 0.83 to 1.34 us at fast_hot, while VDDA is still at 2.4 V, and 1.00 to 1.79 us and 1.00 to 2.26 us at slow_cold, where VDDA reaches 3.0 V at 2.0 us and VBC is still 45 mV short of its final value when PRE ends. VBC is a diode drop below VDDA, and the coupled gates keep the voltage that they had when PRE ended, since C_C holds them to nodes whose common mode is fixed against VSS. As VDDA rises further, each MC's gate-source voltage grows by the same step. At fast_hot N1 rose to 2.9 V and the coupled gates of G2's A pair to 3.64 V, above VDDA, and they then return through R_B C_C (8 to 18 us). Any later step of VDDA acts on the coupled gates in the same way, which the low-frequency supply rejection of the cell does not cover.
 
-A slew detector on VDDA that holds the filter in power-down while the supply rises was considered and not built. To catch the bench's 2 us ramp its time constant must be about 3 us, and it would then hold every bench whose PD falls 0.5 us after a 0.5 us ramp for about 4 us. A detector that mirrors the capacitor's current into a resistor releases as soon as the ramp ends, but it also responds to supply ripple in normal operation (a 50 mV ripple at 10 MHz has the slope of the bench's ramp), so it would need a latch that arms it only until the first wake-up. A level detector below the 3.0 V minimum supply releases while a 3.6 V supply is still rising. None of these is a cure as it stands, and the rows startup_cm and startup_settle stay listed. Until a power-on hold that waits for VDDA to settle is designed, PD must be held high while VDDA rises, and a wake-up then gives the wake bench's figures.
+A slew detector with a fixed time constant was not used: to catch the bench's 2 us ramp it needs about 3 us, and it would then hold every bench whose PD falls 0.5 us after a 0.5 us ramp for about 4 us. A level detector below the 3.0 V minimum supply would release while a 3.6 V supply is still rising.
+
+The fix is a power-on hold in the wake timer. A 0.25 pF capacitor from VDDA feeds a diode, mirrored 1:8 into a 2 Mohm pull-up, so the hold trips near 0.1 uA of capacitor current (0.7 V/us) and, by its sizing, drops about 0.1 us after the ramp ends; that delay was not measured separately. While it holds, the PD and PDB that every cell sees stay in power-down whatever the pin does, so the wake sequence starts only once VDDA has stopped rising. Because a current detector also sees supply ripple in normal operation, an arming latch, set by its plates as VDDA rises, enables the detector only until the first wake-up has ended PRE. The wake timer's own bench with the hold in place (benches/blocks/wake_timer_tran.sp, a plain deck with the crossings' headers, supply constant) gave PRE widths of 1.18 us at typical, 1.39 us at the slow_cold crossing (ss, 3.0 V, -40 C) and 0.93 us at the fast_hot_low_supply crossing (ff, 3.0 V, 85 C), within the 0.93 to 1.42 us that the crossings record gives for the timer without it. The start-up bench then gave, on the extracted biquad (`signoff sim signoff/full/sitka_full.toml startup`, commit f8dc2d8, folders build/runs/startup_slow_cold and build/runs/startup_fast_hot):
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| common-mode error 16 us after the ramp (startup_cm) | 0.18 mV | 0.14 mV |
+| response error 16 us after the ramp (startup_settle) | 0.020% | 0.88% |
+| response error 2 us after PD falls at 21 us | 0.026% | 4.49% |
+
+Both start-up rows are met at both corners. The response error 2 us after the later PD pulse at fast_hot is the wake_settle miss of note 20, not a start-up fault. The rows run outside CI (`make startup-corners`) and stay in the pending list for that reason.
 
 ## 26 Bit 4 of the drawn C2 array stepped past its law at fast_hot
 
