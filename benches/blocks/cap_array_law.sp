@@ -10,7 +10,7 @@ cap_array_law: differential capacitance against trim code
 * extracted cell takes no parameters, so the law reaches the control block
 * through two sources.
 .param unit  = 52.5f
-.param fixed = 28.45
+.param fixed = 23.45
 Vunit lawu 0 {unit*1e15}
 Vfix  lawf 0 {fixed}
 
