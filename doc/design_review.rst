@@ -169,8 +169,8 @@ The table lists the findings in the order they were raised.
 
 A review of the first build raised nine further findings (B1 to B9). The
 table gives the fix that the design carries, the bench or row that shows
-it, and its state after the whole sign-off run at commit 8dc9587, on
-the extracted biquad.
+it, and its state after the CI run at commit ca13497 on the extracted
+biquad, with the later runs that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -186,60 +186,71 @@ the extracted biquad.
        and the .ac and .noise benches take their hints from the end of a
        wake-up transient at the same corner and sample. No simulator
        option is used, and the hint files from the typical run are gone.
-     - every bench at every corner and mismatch sample in ``signoff run``
-     - Fixed on the schematic. On the extracted biquad every bench found
-       its operating point at every corner and sample except the cmfb bench
-       at slow_cold, whose awake point fails with every method there, listed
+       A power-on hold in the wake timer keeps the filter in power-down
+       while VDDA rises.
+     - every bench at every corner and mismatch sample in ``signoff run``;
+       the start-up bench (``startup_cm``, ``startup_settle``) outside CI
+     - Fixed. In the CI run at ca13497 every bench found its operating
+       point at every corner and sample, the cmfb bench at slow_cold too.
+       The start-up bench with the power-on hold met both rows at slow_cold
+       and fast_hot (commit f8dc2d8, design note 25); it runs outside CI
+       and is listed for that reason
    * - B2
      - A limiter across LP, enabled only in test mode, with its onset on a
-       replica diode. G4 runs 10 uA per side in test mode.
+       replica diode. G4 runs 10 uA per side in test mode. A faster mirror
+       pull-up in every cell side removes most of the loop's growth.
      - ``biquad_damping``, ``biquad_margin`` (``g4_start_margin``,
        ``test_amplitude``) and ``limiter_dc``; amplitude and start time
        from the trim bench
-     - Open on the extracted biquad. On the schematic the limiter held
-       217 to 290 mV with start margins of 1.71 to 3.06. Once drawn, the
-       loop grows with G4 off and the limiter holds 388 to 453 mV (design
-       note 21), listed
+     - Still open, listed. The limiter holds 157 to 266 mV at the four
+       corners (CI at ca13497), so test_amplitude is met there, but G4's
+       start margin is 1.32 at slow_hot and 1.43 at slow_cold against 1.5,
+       and at the crossings the loop does not start at
+       fast_mos_slow_passives_hot (crossings record, section 2)
    * - B3
-     - The array units put code 12 at 10.15 MHz on the first drawn
-       biquad.
+     - The array units and fixed parts put code 12 near 10 MHz.
      - trimrange (``cutoff_code12_mhz``) and the trim bench (``code``,
        ``trim_code_margin``)
-     - Open. Code 12 of the extracted filter gives 10.79 MHz at typical,
-       7.9% high, and the search picks code 0 at slow_hot, listed
+     - Still open, listed. After the mirror pull-up code 12 gave 9.79 MHz
+       at typical (CI at ca13497), but the trim span above code 12 fell
+       below 30%. The fixed part was made 5 units smaller (design note
+       27), which puts code 12 at 10.76 MHz at typical (trimrange at
+       74640b1). The trim search has not been run since
    * - B4
      - Halved flipped-follower sources. Two other changes were tried and
        not kept.
      - noise bench at typical and slow_hot, with the device shares
-     - Open after three attempts (design note 18). 35.89 nV/rtHz at
-       slow_hot on the extracted biquad, listed
+     - Still open after three attempts (design note 18), listed. 35.09
+       nV/rtHz at slow_hot on the extracted biquad (CI at ca13497)
    * - B5
      - The search counts code 12, predicts the code from the trim law and
        counts it and its neighbour side by side, three transients in all.
      - ``trim.transients`` (``trim_transients``); CI prints its run time
-     - Fixed in the search, which took three transients at slow_hot. A
-       transient of the extracted filter takes about half an hour, so the
-       search runs outside CI (``make trim-corners``), listed
+     - Fixed in the search, which took three transients at slow_hot at
+       8dc9587. A transient of the extracted filter takes about half an
+       hour, so the search runs outside CI (``make trim-corners``), listed
    * - B6
      - The VBC buffer is on while PRE or PRE4 is high, and the PRE4 tail
        reaches G2's A pair only.
      - retrim bench (``retrim_count``)
-     - Built. The retrim bench has not yet run to the end on the
-       extracted biquad, listed
+     - Still open, listed. At typical at 0969f1f the second counts were
+       within 2 of a fresh count against 1, while the mirror still slewed;
+       the bench has not run since the mirror pull-up
    * - B7
      - A sink holds VBCT while PRE is high.
      - retrim bench, woken straight into test mode (``wake_test_count``)
-     - Built. The wake into test mode has not yet run to the end on the
-       extracted biquad, listed
+     - Fixed at typical: the count woken into test mode equalled the awake
+       count (176, at 0969f1f). The other corners run outside CI and were
+       not run, listed
    * - B8
      - One cap_cmim instance per drawn unit cell, with each bit's wiring
        residue fitted on the drawn array.
      - LVS of the biquad; ``cap_array_law`` on the drawn array alone;
        trimrange on the extracted biquad
-     - Fixed. The biquad's LVS matches, the drawn array alone steps
-       within 0.14 units of its law, and trimrange on the extracted
-       biquad steps by 2.80 to 2.89% at three corners. At slow_hot it
-       steps 3.08% from code 0 to 1 (CI at 7215de8), listed
+     - Fixed. The biquad's LVS matches and its DRC is clean (CI at
+       ca13497). After the array columns moved, XC2's bit-4 residue was
+       fitted again (design note 26), and the drawn array alone then steps
+       within 0.12 units of its law at three corners and at every crossing
    * - B9
      - None needed.
      - level_shift block bench at the six crossings (crossings record,

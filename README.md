@@ -19,30 +19,30 @@ INP/INN ---->A  OUT-+--N1------->A  OUT-+--BP------->A  OUT-+--LP----> OUTP/OUTN
 ## 2 Results
 
 <!-- results: written by tools/results_table.py -->
-The figures come from `signoff run signoff/sitka.toml at commit 7215de8`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
+The figures come from `signoff run signoff/sitka.toml at commit ca13497`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  |  |  | not measured |  |
 | cutoff_untrimmed | reported |  |  |  |  | not measured |  |
 | osc_tracking | <= 3 % |  |  |  |  | not measured |  |
-| trim_span_down | >= 30 % | 35.16 | 35.15 | 36.27 | 34.96 | met | schematic, biquad extracted |
-| trim_span_up | >= 30 % | 34.42 | 34.09 | 36.88 | 32.92 | met | schematic, biquad extracted |
-| trim_step | <= 3 % | 2.894 | 2.876 | 3.08 | 2.796 | missed | schematic, biquad extracted |
-| passband_gain | >= -1 dB, <= 1 dB | 0.1293 | 0.03982 | 0.04907 | 0.1832 | met | schematic, biquad extracted |
-| stopband | >= 24 dB | 27.23 | 29.22 | 31.5 | 26.4 | met | schematic, biquad extracted |
-| thd | <= -40 dBc | -53.74 | -52.67 | -53.49 | -55.49 | met | schematic, biquad extracted |
-| thd_mismatch | <= -40 dBc | -51.83 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
-| noise | <= 35 nV/rtHz | 31.06 |  | 35.89 |  | missed | schematic, biquad extracted |
-| cell_thd | reported | -67.86 |  |  |  | reported | schematic, biquad extracted |
-| follower_thd | reported | -46.69 |  |  |  | reported | schematic, biquad extracted |
-| active_power | <= 6.5 mW | 6.407 |  |  |  | met | schematic, biquad extracted |
+| trim_span_down | >= 30 % | 31.83 | 32.02 | 32.74 | 31.69 | met | schematic, biquad extracted |
+| trim_span_up | >= 30 % | 27.98 | 28.16 | 29.51 | 27.56 | missed | schematic, biquad extracted |
+| trim_step | <= 3 % | 2.468 | 2.477 | 2.532 | 2.437 | met | schematic, biquad extracted |
+| passband_gain | >= -1 dB, <= 1 dB | 0.1824 | 0.06743 | 0.05641 | 0.2818 | met | schematic, biquad extracted |
+| stopband | >= 24 dB | 27.98 | 29.66 | 31.13 | 26.2 | met | schematic, biquad extracted |
+| thd | <= -40 dBc | -68.55 | -68.57 | -73.27 | -64.65 | met | schematic, biquad extracted |
+| thd_mismatch | <= -40 dBc | -60.42 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
+| noise | <= 35 nV/rtHz | 30.27 |  | 35.09 |  | missed | schematic, biquad extracted |
+| cell_thd | reported | -68.03 |  |  |  | reported | schematic, biquad extracted |
+| follower_thd | reported | -46.83 |  |  |  | reported | schematic, biquad extracted |
+| active_power | <= 6.5 mW | 6.446 |  |  |  | met | schematic, biquad extracted |
 | powerdown_current | <= 2 uA |  |  |  | 0.03899 | met | schematic, biquad extracted |
-| wake_cm | <= 10 mV | 0.5874 | 0.6391 | 3.168 | 0.3565 | met | schematic, biquad extracted |
-| wake_settle | <= 1 % | 1.254 | 0.5464 | 0.2021 | 2.471 | missed | schematic, biquad extracted |
-| cmfb_n1_margin | >= 45 deg | 67.16 |  | 67.1 | 61.31 | met where measured | schematic, biquad extracted |
-| cmfb_bp_margin | >= 45 deg | 68.91 |  | 69.7 | 61.82 | met where measured | schematic, biquad extracted |
-| cmfb_lp_margin | >= 45 deg | 84.56 |  | 84.2 | 68.75 | met where measured | schematic, biquad extracted |
+| wake_cm | <= 10 mV | 0.01006 | 2.702 | 3.316 | 0.4489 | met | schematic, biquad extracted |
+| wake_settle | <= 1 % | 1.26 | 0.4237 | 0.2894 | 3.115 | missed | schematic, biquad extracted |
+| cmfb_n1_margin | >= 45 deg | 75.49 | 81.96 | 74.1 | 65.55 | met | schematic, biquad extracted |
+| cmfb_bp_margin | >= 45 deg | 68.82 | 73.58 | 69.6 | 61.48 | met | schematic, biquad extracted |
+| cmfb_lp_margin | >= 45 deg | 89.83 | 106 | 88.83 | 71.4 | met | schematic, biquad extracted |
 | model_cutoff | <= 2 % |  |  |  |  | not measured |  |
 | im3 | <= -50 dBc (stretch) |  |  |  |  | not measured |  |
 | counter_bench | <= 0 |  |  |  |  | not measured |  |
@@ -55,11 +55,22 @@ The figures come from `signoff run signoff/sitka.toml at commit 7215de8`, each t
 | startup_settle | <= 1 % |  |  |  |  | not measured |  |
 | wake_test_count | <= 1 |  |  |  |  | not measured |  |
 | retrim_count | <= 1 |  |  |  |  | not measured |  |
-| g4_start_margin | >= 1.5 | -35.07 | 3.748 | 6.646 | -0.01834 | missed | schematic, biquad extracted |
-| test_amplitude | >= 150 mV, <= 300 mV | 430.3 | 452.6 | 387.7 | 405.5 | missed | schematic, biquad extracted |
+| g4_start_margin | >= 1.5 | 1.954 | 1.427 | 1.324 | 2.964 | missed | schematic, biquad extracted |
+| test_amplitude | >= 150 mV, <= 300 mV | 233.1 | 217.6 | 157 | 266 | met | schematic, biquad extracted |
 | trim_code_margin | >= 3, <= 28 |  |  |  |  | not measured |  |
 | trim_transients | <= 3 |  |  |  |  | not measured |  |
 <!-- end of results -->
+
+Later runs, each with the biquad extracted, change these rows. They were made with `signoff sim` on one bench at a time; tools/results_table.py rewrites the table above from the next whole sign-off run.
+
+| Row | Run | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| trim_span_up (%) | trimrange at commit 74640b1, fixed trim part 5 units smaller | 31.85 | not run | 33.88 | 31.45 |
+| trim_span_down (%) | same run | 33.94 | not run | 34.95 | 33.77 |
+| trim_step (%) | same run | 2.69 | not run | 2.84 | 2.64 |
+| startup_cm (mV) | startup at commit f8dc2d8, power-on hold, outside CI | not a corner of the row | 0.18 | not a corner of the row | 0.14 |
+| startup_settle (%) | same run | not a corner of the row | 0.020 | not a corner of the row | 0.88 |
+| wake_settle (%) | wake at commit 290eb60, power-on hold | 1.25 | not run | not run | not run |
 
 ## 3 Use
 

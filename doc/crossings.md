@@ -1,6 +1,6 @@
 # sitka-baseband at the crossings of the ranges
 
-The four sign-off corners pair slow devices with a hot die and fast devices with a high supply. The crossings below pair the ends of the ranges that those corners leave apart. Every block bench in benches/blocks/ and the whole-filter wake bench were run once at each crossing with `make crossings` (tools/crossings.py, schematic netlists, two runs at a time), which writes build/crossings/results.md. This run is outside CI.
+The four sign-off corners pair slow devices with a hot die and fast devices with a high supply. The crossings below pair the ends of the ranges that those corners leave apart. Every block bench in benches/blocks/ and the whole-filter wake bench were run once at each crossing with `make crossings` (tools/crossings.py, schematic netlists, two runs at a time), which writes build/crossings/results.md. The whole filter's wake bench was also run on the extracted biquad (`make -k -j2 crossings-filter`), and XC2's drawn array alone on its extracted netlist (`make crossings-array`). All three ran at commit 290eb60, which holds the power-on hold of the wake timer and the trim arrays' fixed part before it was made 5 units smaller. These runs are outside CI.
 
 ## 1 Crossings
 
@@ -17,34 +17,51 @@ The run covered the following crossings. VDDD is 1.08 V at 3.0 V and 1.2 V at 3.
 
 ## 2 Block figures
 
-The block benches ran on the schematics of commit a7b0890. The table gives the figures that bear on the rows and on the 2 us budget.
+The block benches ran on the schematics of commit 290eb60. The table gives the figures that bear on the rows and on the 2 us budget.
 
-| Crossing | PRE width (us) | PREN lead (us) | Level shifter fall (ns) | Comparator delay (ns) | CMFB phase margin N1 / LP (deg) | gm_cell Gm (uS) | gm_cell noise (nV/rtHz) | Array step max (%) |
+| Crossing | PRE width (us) | PREN lead (us) | Level shifter fall (ns) | Comparator delay (ns) | CMFB phase margin N1 / LP (deg) | gm_cell Gm (uS) | gm_cell noise (nV/rtHz) | VBC settled (us) |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold | 1.55 | 0.27 | 4.23 | 5.82 | 77.5 / 105.6 | 209.2 | 13.97 | 2.86 |
-| fast_hot_low_supply | 1.08 | 0.31 | 3.63 | 5.80 | 65.0 / 72.1 | 222.2 | 16.47 | 2.84 |
-| fast_mos_slow_passives_cold | 1.59 | 0.35 | 2.58 | 4.96 | 77.6 / 106.6 | 214.4 | 13.79 | 2.87 |
-| fast_mos_slow_passives_hot | 1.49 | 0.42 | 3.24 | 5.76 | 73.9 / 93.7 | 197.2 | 17.45 | 2.86 |
-| slow_mos_fast_passives_cold | 1.21 | 0.26 | 3.49 | 5.60 | 70.1 / 84.7 | 238.0 | 12.95 | 2.83 |
-| slow_mos_fast_passives_hot | 1.18 | 0.33 | 4.20 | 6.45 | 65.3 / 72.9 | 218.3 | 16.83 | 2.83 |
+| slow_cold | 1.39 | 0.51 | 4.23 | 5.82 | 77.5 / 106 | 206 | 13.8 | 0.60 |
+| fast_hot_low_supply | 0.93 | 0.41 | 3.63 | 5.80 | 65.0 / 72.1 | 219 | 16.3 | 0.44 |
+| fast_mos_slow_passives_cold | 1.42 | 0.54 | 2.58 | 4.96 | 77.6 / 107 | 211 | 13.6 | 0.54 |
+| fast_mos_slow_passives_hot | 1.29 | 0.55 | 3.24 | 5.76 | 73.9 / 93.7 | 194 | 17.3 | 0.57 |
+| slow_mos_fast_passives_cold | 1.06 | 0.43 | 3.49 | 5.60 | 70.1 / 84.7 | 235 | 12.8 | 0.47 |
+| slow_mos_fast_passives_hot | 1.01 | 0.45 | 4.20 | 6.45 | 65.3 / 72.9 | 215 | 16.7 | 0.48 |
 
-The level shifter switched at every crossing, with full-swing outputs and a static current below 0.27 nA, so the B9 case of a level shifter at 3.0 V and 1.08 V is met in its own bench. The mode logic gave no truth-table failure. The bias settled VBC within 0.60 us of PD falling everywhere. The wake timer's PRE spans 1.08 to 1.59 us, which leaves at least 0.4 us of the 2 us budget after PRE ends.
+The level shifter switched at every crossing and fell within 4.23 ns, so the B9 case of a level shifter at 3.0 V and 1.08 V is met in its own bench. The mode logic gave no truth-table failure. The wake timer's PRE spans 0.93 to 1.42 us with the power-on hold in place, and its PREN lead 0.41 to 0.55 us, which leaves at least 0.58 us of the 2 us budget after PRE ends.
 
-The PREN lead of 0.26 to 0.42 us is short. At slow_cold the filter is still ringing when PRE releases the coupled gates, and the error that the coupling capacitors store decays with R_B C_C, about 18 us there (design note 16). The PREN lead is therefore not yet judged sufficient, and the case is listed in signoff/pending.
+The biquad's test-mode margin bench (biquad_margin, schematic biquad) gave the following. The limited amplitude and G4's start margin are the rows test_amplitude (150 to 300 mV) and g4_start_margin (at least 1.5) at the sign-off corners.
 
-## 3 Whole filter
+| Crossing | G4 start margin | Limited amplitude at LP (mV) |
+|---|---|---|
+| slow_cold | 1.12 | 137 |
+| fast_hot_low_supply | 1.84 | 239 |
+| fast_mos_slow_passives_cold | 1.11 | 128 |
+| fast_mos_slow_passives_hot | 0.96 | 1.2 |
+| slow_mos_fast_passives_cold | 1.60 | 230 |
+| slow_mos_fast_passives_hot | 1.94 | 253 |
 
-The plain operating-point bench (filter_op) failed at every crossing. At slow_cold and fast_hot_low_supply the deck lacked the fixture's `ramp` parameter, which has since been added. At the other four the awake operating point from scratch did not converge, as at the sign-off corners, where every bench takes the awake point from a start-up transient instead (design note 14).
+At fast_mos_slow_passives_hot the test-mode loop does not start (1.2 mV at LP at the end of the bench), so the count would time out there, and at the two cold crossings the amplitude is below 150 mV and the start margin below 1.5. The misses sit at the crossings with slow passives or a cold die, as g4_start_margin misses at slow_cold and slow_hot; their cause was not separated by a run. These cases are listed in signoff/pending and were not mended.
 
-The wake bench read the following, against its value 10 us after PD falls. Its last four runs picked up the biquad array units that were lowered during the run, so these figures show that the filter wakes, but they are not sign-off figures. The 10 us reference also hides the slow tail of design note 16.
+## 3 Drawn trim array
 
-| Crossing | Common-mode error at 2 us (mV) | Response error at 2 us (%) | Output common mode (V) |
-|---|---|---|---|
-| slow_cold | 0.40 | 0.33 | 1.076 |
-| fast_hot_low_supply | 0.18 | 0.02 | 0.951 |
-| fast_mos_slow_passives_cold | 0.20 | 0.11 | 1.096 |
-| fast_mos_slow_passives_hot | 0.89 | 0.08 | 1.121 |
-| slow_mos_fast_passives_cold | 0.00 | 0.06 | 0.936 |
-| slow_mos_fast_passives_hot | 0.27 | 0.03 | 0.949 |
+XC2's array, drawn alone and extracted, kept its law at every crossing and at slow_cold: the largest error of one code step against the law was 0.097 to 0.124 units (at most 0.15 at the sign-off corners), the largest at slow_cold. Run on its schematic, with the wiring residues that are fitted to the drawn array and no wiring, the same bench gives 0.73 to 0.91 units, which is why the array is judged extracted.
 
-The test-mode trim was not run at the crossings.
+## 4 Whole filter
+
+The plain operating-point bench filter_op_awake did not run at any crossing in `make crossings`, because its deck lacked the fixture's `ramp` parameter; the parameter has since been added. The transient benches find the awake point from a wake-up and do not need it.
+
+The wake bench read the following 2 us after PD falls. The first two columns come from the schematic biquad in `make crossings` (tools/settled.py, against the value 10 us after PD falls), the last two from the extracted biquad in `make crossings-filter` (signoff sim, against the settled operating point, as the wake rows are judged).
+
+| Crossing | Common-mode error, schematic (mV) | Response error, schematic (%) | Common-mode error, extracted (mV) | Response error, extracted (%) |
+|---|---|---|---|---|
+| slow_cold | 0.14 | 0.06 | 2.71 | 0.43 |
+| fast_hot_low_supply | 0.32 | 0.59 | 1.85 | 1.99 |
+| fast_mos_slow_passives_cold | 0.22 | 0.23 | 2.06 | 0.43 |
+| fast_mos_slow_passives_hot | 0.41 | 0.44 | 2.71 | 0.75 |
+| slow_mos_fast_passives_cold | 0.58 | 0.22 | 0.06 | 1.45 |
+| slow_mos_fast_passives_hot | 0.20 | 0.48 | 0.09 | 2.36 |
+
+The common mode is within 10 mV everywhere. The extracted biquad misses the 1% of wake_settle at fast_hot_low_supply, slow_mos_fast_passives_cold and slow_mos_fast_passives_hot, as it does at typical and fast_hot: the release of PRE kicks VBC and the coupled gates store the error (design note 20). The row is listed in signoff/pending.
+
+The test-mode trim search was not run at the crossings.

@@ -383,3 +383,17 @@ Both start-up rows are met at both corners. The response error 2 us after the la
 Moving the array columns 0.2 um further from the row stripe's riser, for the TopMetal1 spacing, changed the wiring of bit 4's bottom plates. `signoff run signoff/cap_array.toml` at commit ca13497 then gave a largest step error of 0.179 units at fast_hot against 0.15, from code 15 to 16, with bit 4's own step 0.188 units above its law there, 0.055 above at typical and 0.057 below at slow_hot. Bit 4's wiring does not follow the MIM corner, and the bench takes its unit from the span, so bit 4's error moves with the capacitor corner.
 
 The fix refits XC2's bit-4 residue wu4 from 0.1915 to 0.1857, which shares the error between the two hot corners. After `make gds` the same sign-off gave largest step errors of 0.022 units at typical, 0.120 at slow_hot and 0.121 at fast_hot. Two other values were run the same way and not kept: 0.1875 gave 0.141 at fast_hot and 0.100 at slow_hot, and 0.1840 gave 0.102 and 0.139. XC3's residues were not refit, because no bench draws and runs XC3's array alone; its law is seen only through trimrange on the extracted biquad.
+
+## 27 The trim span above code 12 fell below 30% after the mirror pull-up
+
+The faster mirror pull-up of note 21 lowered the cells' excess phase, and with it the peaking of the top codes, so the cutoff at code 12 fell from 10.59 MHz to 9.79 MHz at typical. The drawn cells also brought more fixed capacitance to BP and LP. The whole sign-off at commit ca13497 then gave trim_span_up of 27.56% at fast_hot, 27.98% at typical, 28.16% at slow_cold and 29.51% at slow_hot, against at least 30%, while the largest step had fallen to 2.44 to 2.53%.
+
+With the cutoff set by the total at each code, the span above code 12 is about 12 units over the effective fixed part, and the largest step is bit 0 over that part or 1.456 units over the part and bit 4. The spans put the effective fixed part at 43.5 units at fast_hot and 40.7 at slow_hot. A part 5 units smaller gives a span of about 31% at fast_hot and a step of about 2.8% at slow_hot, which shares the two margins. The fixed parameters of all three arrays were lowered by 5 units (XC1 to 33.0, XC2 to 23.45 and XC3 to 15.95) and the units kept, so that the fitted wiring residues of the bits keep their meaning. `signoff sim signoff/sitka.toml trimrange` at commit 74640b1 on the extracted biquad then gave:
+
+| Corner | Span down | Span up | Step max | Cutoff at code 12 |
+|---|---|---|---|---|
+| typical | 33.94% | 31.85% | 2.69% | 10.76 MHz |
+| slow_hot | 34.95% | 33.88% | 2.84% | 8.91 MHz |
+| fast_hot | 33.77% | 31.45% | 2.64% | 12.64 MHz |
+
+slow_cold was not run alone; the CI run covers it. The cost is the centring: code 12 now sits 7.6% above 10.0 MHz at typical, and the natural frequency of the biquad alone at code 12 is 10.88 MHz at typical against the 11.0 MHz bound of its own row (`signoff run signoff/biquad.toml`, same commit). Keeping code 12 at 10 MHz as well needs larger units with the smaller fixed part, and the bits' wiring residues fitted again for them, which was not done here.
