@@ -169,8 +169,8 @@ The table lists the findings in the order they were raised.
 
 A review of the first build raised nine further findings (B1 to B9). The
 table gives the fix that the design carries, the bench or row that shows
-it, and its state after the CI run at commit ca13497 on the extracted
-biquad, with the later runs that each row names.
+it, and its state after the CI run at commit 749adcd on the extracted
+biquad, with the other runs that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ biquad, with the later runs that each row names.
        while VDDA rises.
      - every bench at every corner and mismatch sample in ``signoff run``;
        the start-up bench (``startup_cm``, ``startup_settle``) outside CI
-     - Fixed. In the CI run at ca13497 every bench found its operating
+     - Fixed. In the CI run at 749adcd every bench found its operating
        point at every corner and sample, the cmfb bench at slow_cold too.
        The start-up bench with the power-on hold met both rows at slow_cold
        and fast_hot (commit f8dc2d8, design note 25); it runs outside CI
@@ -202,9 +202,9 @@ biquad, with the later runs that each row names.
      - ``biquad_damping``, ``biquad_margin`` (``g4_start_margin``,
        ``test_amplitude``) and ``limiter_dc``; amplitude and start time
        from the trim bench
-     - Still open, listed. The limiter holds 157 to 266 mV at the four
-       corners (CI at ca13497), so test_amplitude is met there, but G4's
-       start margin is 1.32 at slow_hot and 1.43 at slow_cold against 1.5,
+     - Still open, listed. The limiter holds 157 to 283 mV at the four
+       corners (CI at 749adcd), so test_amplitude is met there, but G4's
+       start margin is 1.31 at slow_hot and 1.38 at slow_cold against 1.5,
        and at the crossings the loop does not start at
        fast_mos_slow_passives_hot (crossings record, section 2)
    * - B3
@@ -214,14 +214,14 @@ biquad, with the later runs that each row names.
      - Still open, listed. After the mirror pull-up code 12 gave 9.79 MHz
        at typical (CI at ca13497), but the trim span above code 12 fell
        below 30%. The fixed part was made 5 units smaller (design note
-       27), which puts code 12 at 10.76 MHz at typical (trimrange at
-       74640b1). The trim search has not been run since
+       27), which puts code 12 at 10.76 MHz at typical (CI at 749adcd),
+       with every trim row met at the four corners. The trim search has not been run since
    * - B4
      - Halved flipped-follower sources. Two other changes were tried and
        not kept.
      - noise bench at typical and slow_hot, with the device shares
-     - Still open after three attempts (design note 18), listed. 35.09
-       nV/rtHz at slow_hot on the extracted biquad (CI at ca13497)
+     - Still open after three attempts (design note 18), listed. 35.04
+       nV/rtHz at slow_hot on the extracted biquad (CI at 749adcd)
    * - B5
      - The search counts code 12, predicts the code from the trim law and
        counts it and its neighbour side by side, three transients in all.
@@ -248,7 +248,7 @@ biquad, with the later runs that each row names.
      - LVS of the biquad; ``cap_array_law`` on the drawn array alone;
        trimrange on the extracted biquad
      - Fixed. The biquad's LVS matches and its DRC is clean (CI at
-       ca13497). After the array columns moved, XC2's bit-4 residue was
+       749adcd). After the array columns moved, XC2's bit-4 residue was
        fitted again (design note 26), and the drawn array alone then steps
        within 0.12 units of its law at three corners and at every crossing
    * - B9
