@@ -32,8 +32,8 @@ XCMLP VDDA VSS LPP LPN VCM cmc_lp PDB VBN cmfb
 * so the top trim step stays under 3% at slow_hot, where the fixed wiring
 * counts fewest units. Code 12 is at 10.75 MHz (trimrange, typical,
 * extracted biquad).
-XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=52.5f fixed=23.45 wu0=0.2837 wu1=0.4190 wu2=0.2603 wu3=0.3495 wu4=0.1857 wf0=0.6578 wf1=0.3647 wf2=0.3006 wf3=0.4186
-XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=67.55f fixed=15.95 wu0=0.3705 wu1=0.3643 wu2=0.4073 wu3=0.3081 wu4=0.1248 wf0=0.7149 wf1=0.4451 wf2=0.2342 wf3=0.2030
+XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=56.49f fixed=24.45 wu0=0.2637 wu1=0.3894 wu2=0.2419 wu3=0.3248 wu4=0.1726 wf0=0.6113 wf1=0.3389 wf2=0.2794 wf3=0.3890
+XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=72.68f fixed=17.48 wu0=0.3443 wu1=0.3386 wu2=0.3785 wu3=0.2863 wu4=0.1160 wf0=0.6644 wf1=0.4137 wf2=0.2177 wf3=0.1887
 
 * ----------------------------------------------------------------------------
 * Start kick

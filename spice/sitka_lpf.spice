@@ -31,7 +31,7 @@ XMODE VDDA VDDD VSS pda testa testb pre pre4 eng2a preg2a preg4 arm ARMD mode_lo
 XG1   VDDA VSS INP INN N1P N1N N1P N1N cmc_n1 vbc pdb pdb pre N1P N1N vcp vcn vbp VSS gm_cell
 XCMN1 VDDA VSS N1P N1N vcm cmc_n1 pdb vbn cmfb
 * unit scaled with the biquad arrays' units, so the pole tracks the biquad
-XC1   N1P N1N t0 t1 t2 t3 t4 VSS cap_array unit=64.75f fixed=33.0
+XC1   N1P N1N t0 t1 t2 t3 t4 VSS cap_array unit=69.67f fixed=33.33
 
 * N1 is held at VCM through most of PRE, as BP and LP are in the biquad.
 XPN1 N1P pren vcm VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u

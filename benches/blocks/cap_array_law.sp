@@ -9,8 +9,8 @@ cap_array_law: differential capacitance against trim code
 * XC2's unit and fixed, which the drawn array alone is built with. The
 * extracted cell takes no parameters, so the law reaches the control block
 * through two sources.
-.param unit  = 52.5f
-.param fixed = 23.45
+.param unit  = 56.49f
+.param fixed = 24.45
 Vunit lawu 0 {unit*1e15}
 Vfix  lawf 0 {fixed}
 
