@@ -84,3 +84,27 @@ def test_netlist_names_the_drawn_cells():
     config = {"cell": [{"name": "biquad", "layout": "build/gds/biquad.gds"}, {"name": "bias"}]}
     assert results_table.netlist_text(config) == "schematic, biquad extracted"
     assert results_table.netlist_text({}) == "schematic"
+
+
+# ----------------------------------------------------------------------------
+# Corners that a row does not name
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("typical", "fast_hot"), ("fast_hot", "typical")])
+def test_a_corner_outside_the_row_is_not_judged(tmp_path, order):
+    row = dict(LOWER, corners=["typical"])
+    figures = {"typical": "stop_db = 25.7\n", "fast_hot": "stop_db = 23.9\n"}
+    for corner in order:
+        write_log(tmp_path, "func", corner, figures[corner])
+    values = results_table.read_values(str(tmp_path), [row])
+    text = results_table.table([row], values, "run", "schematic")
+    assert "| stopband | >= 24 | 25.7 |  |  | (23.9) | met | schematic |" in text
+
+
+def test_a_miss_at_a_named_corner_is_still_missed(tmp_path):
+    row = dict(LOWER, corners=["typical"])
+    write_log(tmp_path, "func", "typical", "stop_db = 23.9\n")
+    write_log(tmp_path, "func", "fast_hot", "stop_db = 25.7\n")
+    values = results_table.read_values(str(tmp_path), [row])
+    text = results_table.table([row], values, "run", "schematic")
+    assert "| stopband | >= 24 | 23.9 |  |  | (25.7) | missed | schematic |" in text

@@ -95,21 +95,26 @@ def read_values(run, rows):
 def table(rows, values, run, netlist="schematic"):
     lines = [f"The figures come from `{run}`, each the worst over its mismatch samples, "
              "on the netlist named in the last column. A blank cell was not measured at that corner "
-             "(see signoff/pending).", "",
+             "(see signoff/pending), and a figure in parentheses is at a corner that the row does not "
+             "name, so it is shown and not judged.", "",
              "| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         measured = values.get(row["name"], {})
+        applicable = row.get("corners", list(CORNERS))
         cells, everything = [], []
         for corner in CORNERS:
             found = measured.get(corner)
-            if found:
-                value = worst(row, found)
-                everything.append(value)
-                cells.append(f"{value:.4g}" + (f" ({len(found)} samples)" if len(found) > 1 else ""))
-            else:
+            if not found:
                 cells.append("")
-        applicable = row.get("corners", list(CORNERS))
+                continue
+            value = worst(row, found)
+            text = f"{value:.4g}" + (f" ({len(found)} samples)" if len(found) > 1 else "")
+            if corner in applicable:
+                everything.append(value)
+                cells.append(text)
+            else:
+                cells.append(f"({text})")
         missing = [corner for corner in applicable if corner not in measured]
         if not everything:
             status = "not measured"
