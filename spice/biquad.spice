@@ -28,10 +28,11 @@ XCMLP VDDA VSS LPP LPN VCM cmc_lp PDB VBN cmfb
 * C3's fixed part is lowered by the output load and the LP gate loads, which
 * do not scale with the trim word. Both fixed parts are lowered by the drawn
 * wiring (0.5 pF differential on BP, 0.65 pF on LP, extracted). Every array
-* holds about 39 units at code 0 at typical, on a unit sized to keep code 12,
-* so the top trim step stays under 3% at slow_hot, where the fixed wiring
-* counts fewest units. Code 12 is at 10.75 MHz (trimrange, typical,
-* extracted biquad).
+* holds about 38 units at code 0 at typical, so the top trim step stays under
+* 3% at slow_hot, where the fixed wiring counts fewest units, and the unit is
+* sized for 10.0 MHz at code 12 (9.99 MHz, trimrange, typical, extracted
+* biquad). The wiring residues are in units of the cell, so they scale
+* inversely with unit.
 XC2 BPP BPN T0 T1 T2 T3 T4 VSS cap_array unit=56.49f fixed=24.45 wu0=0.2637 wu1=0.3894 wu2=0.2419 wu3=0.3248 wu4=0.1726 wf0=0.6113 wf1=0.3389 wf2=0.2794 wf3=0.3890
 XC3 LPP LPN T0 T1 T2 T3 T4 VSS cap_array unit=72.68f fixed=17.48 wu0=0.3443 wu1=0.3386 wu2=0.3785 wu3=0.2863 wu4=0.1160 wf0=0.6644 wf1=0.4137 wf2=0.2177 wf3=0.1887
 

@@ -397,3 +397,21 @@ With the cutoff set by the total at each code, the span above code 12 is about 1
 | fast_hot | 33.77% | 31.45% | 2.64% | 12.64 MHz |
 
 slow_cold was not run alone; the CI run covers it. The cost is the centring: code 12 now sits 7.6% above 10.0 MHz at typical, and the natural frequency of the biquad alone at code 12 is 10.88 MHz at typical against the 11.0 MHz bound of its own row (`signoff run signoff/biquad.toml`, same commit). Keeping code 12 at 10 MHz as well needs larger units with the smaller fixed part, and the bits' wiring residues fitted again for them, which was not done here.
+
+## 29 Code 12 sat 7.6% above 10 MHz
+
+With the fixed part of note 27 the cutoff at code 12 was 10.76 MHz at typical, so the tester's search would have moved every part three codes up the word before trimming anything out. The span and the steps depend only on the ratio of the switched units to the effective fixed part, so the cure is to scale every capacitance of the three arrays by the same factor, 10.76/10.0 = 1.076, and leave the ratios alone.
+
+The units of XC1, XC2 and XC3 were scaled by 1.076 (to 69.67, 56.49 and 72.68 fF). The wiring and loads on N1, BP and LP do not grow with the unit, so each fixed parameter was raised by the share of them that the larger unit no longer counts, 1 - 1/1.076 of about 4.7, 14.2 and 21.7 units (to 33.33, 24.45 and 17.48). The drawn wiring residues wu0 to wf3 are capacitances per unit cell expressed in units, so they were divided by 1.076 rather than fitted again. The switch widths follow the unit in the layout script, so their residues ku, kf0 and kf1 keep their meaning.
+
+The runs below were made on the new GDS (`make gds`, extracted biquad, other blocks from their schematics).
+
+| Figure | Before (note 27) | After |
+|---|---|---|
+| cutoff at code 12, typical (trimrange) | 10.76 MHz | 9.99 MHz |
+| trim span down, up, typical (trimrange) | 33.94%, 31.85% | 33.80%, 31.42% |
+| largest trim step, typical (trimrange) | 2.69% | 2.65% |
+| biquad natural frequency at code 12, typical, slow_hot, fast_hot (biquad_f0) | 10.88, 8.78, 10.53 MHz | 10.16, 8.21, 9.96 MHz |
+| law_step_err of XC2's drawn array, typical, slow_hot, fast_hot (cap_array_law) | 0.023, 0.120, 0.121 units | 0.022, 0.102, 0.138 units |
+
+The trimrange figures come from `signoff sim signoff/sitka.toml trimrange --corner typical` and the others from `signoff run` of signoff/biquad.toml and signoff/cap_array.toml, all at the commit that made the change. The step error at fast_hot rose by 0.017 units and stays under its 0.15 limit, so the residues were not fitted again.
