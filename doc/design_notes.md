@@ -415,3 +415,22 @@ The runs below were made on the new GDS (`make gds`, extracted biquad, other blo
 | law_step_err of XC2's drawn array, typical, slow_hot, fast_hot (cap_array_law) | 0.023, 0.120, 0.121 units | 0.022, 0.102, 0.138 units |
 
 The trimrange figures come from `signoff sim signoff/sitka.toml trimrange --corner typical` and the others from `signoff run` of signoff/biquad.toml and signoff/cap_array.toml, all at the commit that made the change. The step error at fast_hot rose by 0.017 units and stays under its 0.15 limit, so the residues were not fitted again.
+
+## 31 The ring runs below the cutoff at typical and fast_hot
+
+With code 12 centred (note 29), the trim bench and the retrim bench were run outside CI on the extracted biquad, `signoff sim signoff/full/sitka_full.toml trim --corner C --out build/trim/C` at the four corners and `retrim --corner typical`, all at commit 83225f5. The search counts code 12, predicts a code from the trim law and counts it and its neighbour side by side.
+
+| Corner | Count at code 12 | Codes counted | Code chosen, count | Ring (MHz) | Cutoff at the code (MHz) | Ring from the cutoff | Ring amplitude (mV) |
+|---|---|---|---|---|---|---|---|
+| typical | 136 | 10, 9 | 9, 127 | 10.05 | 10.62 | 5.4% | 226 |
+| slow_cold | 144 | 8, 7 | 7, 130 | 9.85 | 9.70 | 1.5% | 216 |
+| slow_hot | 159 | 5, 4 | 4, 134 | 9.55 | 9.90 | 3.5% | 152 |
+| fast_hot | 127 | 13 | 12, 127 | 10.12 | 11.71 | 13.6% | 240 |
+
+Every search took three transients or fewer and ended at least four codes from either end of the word, so trim_transients and trim_code_margin are met. cutoff_trimmed is met at slow_cold and slow_hot and missed at typical (10.62 MHz against 10.6) and fast_hot (11.71 MHz), and osc_tracking is met only at slow_cold.
+
+The prediction from code 12 falls one code short at every corner (at slow_hot it predicts 5 and 4 and counts 137 and 134, not 128), because the ring moves by less than sqrt(C2 C3) with the code. The search then picks the nearest of its three counts, which was within 6 counts of the target at every corner.
+
+The ring follows the biquad's natural frequency, while the third-order -3 dB point lies above it by an amount that grows with the Q, and the Q is raised by the cells' excess phase (note 21.3). That lag is about 2 deg larger per cell at fast_hot than at typical (note 21.8), which accounts for most of the 13.6%. With the mirror's slew removed (note 21.7) the amplitude no longer sets the error: slow_hot rings at the smallest amplitude and is not the best corner. Tracking within 3% at every corner needs the cells' excess phase held within about 1 deg over the corners, for example by a lead in series with the integrating capacitors that tracks the cells' lag, and this was not built. The three attempts on the mirror are recorded in note 21.2 to 21.7.
+
+The retrim bench at typical (same commit) read a fresh count of 137 at code 12 and second counts of 137, 137 and 138 after TEST was low for 0.2, 1 and 3 us and the code was written again, so retrim_count is met with an error of 1. Woken straight into test mode the filter counted 140, 3 above the awake count, so wake_test_count is missed. The count after a wake into test mode is read while the coupled gates still carry the release error of PRE that sets wake_settle (note 20), which decays with R_B C_C, so the same cure applies to both.
