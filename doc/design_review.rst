@@ -211,11 +211,11 @@ biquad, with the other runs that each row names.
      - The array units and fixed parts put code 12 near 10 MHz.
      - trimrange (``cutoff_code12_mhz``) and the trim bench (``code``,
        ``trim_code_margin``)
-     - Still open, listed. After the mirror pull-up code 12 gave 9.79 MHz
-       at typical (CI at ca13497), but the trim span above code 12 fell
-       below 30%. The fixed part was made 5 units smaller (design note
-       27), which puts code 12 at 10.76 MHz at typical (CI at 749adcd),
-       with every trim row met at the four corners. The trim search has not been run since
+     - Fixed. With the fixed part 5 units smaller for the span (design
+       note 27) and every unit 7.6% larger (design note 29), code 12 gives
+       9.99 MHz at typical (trimrange at 83225f5), and the search chose
+       codes 9, 7, 4 and 12 at the four corners (trim bench at 83225f5,
+       outside CI), so trim_code_margin is met
    * - B4
      - Halved flipped-follower sources. Two other changes were tried and
        not kept.
@@ -226,22 +226,26 @@ biquad, with the other runs that each row names.
      - The search counts code 12, predicts the code from the trim law and
        counts it and its neighbour side by side, three transients in all.
      - ``trim.transients`` (``trim_transients``); CI prints its run time
-     - Fixed in the search, which took three transients at slow_hot at
-       8dc9587. A transient of the extracted filter takes about half an
-       hour, so the search runs outside CI (``make trim-corners``), listed
+     - Fixed. The search took three transients at typical, slow_cold and
+       slow_hot and two at fast_hot (trim bench at 83225f5). A transient of
+       the extracted filter takes about half an hour, so the search runs
+       outside CI (``make trim-corners``) and its rows are listed for that
+       reason
    * - B6
      - The VBC buffer is on while PRE or PRE4 is high, and the PRE4 tail
        reaches G2's A pair only.
      - retrim bench (``retrim_count``)
-     - Still open, listed. At typical at 0969f1f the second counts were
-       within 2 of a fresh count against 1, while the mirror still slewed;
-       the bench has not run since the mirror pull-up
+     - Fixed at typical: after 0.2, 1 and 3 us with TEST low the second
+       counts were within 1 of a fresh count (retrim bench at 83225f5,
+       outside CI). The other corners were not run, listed
    * - B7
      - A sink holds VBCT while PRE is high.
      - retrim bench, woken straight into test mode (``wake_test_count``)
-     - Fixed at typical: the count woken into test mode equalled the awake
-       count (176, at 0969f1f). The other corners run outside CI and were
-       not run, listed
+     - Still open, listed. VBCT is held before ARM, and the loop starts
+       when woken straight into test mode, but at typical at 83225f5 that
+       count read 140 against 137 awake, because the coupled gates still
+       carry the release error of PRE (design note 31). The other corners
+       were not run
    * - B8
      - One cap_cmim instance per drawn unit cell, with each bit's wiring
        residue fitted on the drawn array.

@@ -113,7 +113,17 @@ With the biquad extracted, a whole-filter test-mode transient takes about half a
 | `make crossings` | every block bench at the crossings of the ranges (doc/crossings.md) |
 | `make -k -j3 crossings-filter` | the whole filter's wake-up at the crossings, biquad extracted (signoff/full/sitka_crossings.toml) |
 
-The trim bench last ran in the whole sign-off at commit 8dc9587, on the extracted biquad. Its first count at code 12 read 174 at typical, 176 at slow_cold, 188 at slow_hot and 171 at fast_hot. At slow_hot the search finished on code 0 (cutoff 12.26 MHz, oscillation 34.7% from it). At the other three corners the second round passed the 100 minutes that the bench then had. The start-up bench ran at commit 0969f1f on the extracted biquad (`make startup-corners`). At 16 us after the supply ramp, the output common mode was 0.88 mV from its settled value at slow_cold and 121 mV at fast_hot, and the response 3.75% and 134.5% from it, because the wake timer ends PRE while VDDA is still rising (design note 25). After the bench's PD pulse the response was 0.099% and 2.34% from its settled value 2 us after PD fell. PD must therefore be held high while VDDA rises.
+The trim and retrim benches last ran at commit 83225f5, on the extracted biquad with the other blocks from their schematics (`signoff sim signoff/full/sitka_full.toml trim`, one folder a corner, and `retrim` at typical). Their figures are below, and design note 31 gives the counts behind them.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz | 10.62 | 9.70 | 9.90 | 11.71 | missed |
+| cutoff_untrimmed (code 12) | reported | 9.99 | 8.73 | 8.26 | 11.71 | reported |
+| osc_tracking | <= 3 % | 5.44 | 1.55 | 3.48 | 13.6 | missed |
+| trim_code_margin (code chosen) | >= 3, <= 28 | 9 | 7 | 4 | 12 | met |
+| trim_transients | <= 3 | 3 | 3 | 3 | 2 | met |
+| wake_test_count | <= 1 | 3 | | | | missed |
+| retrim_count | <= 1 | 1 | | | | met |
 
 ## 5 Files
 
