@@ -124,14 +124,14 @@ XMN3K  nx   bufb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.
 XRBT   VDDA rbt  VSS  rppd w=2u l=10u b=0
 XMBT   VBCT VBCT rbt  VDDA sg13_hv_pmos w=56u l=0.5u ng=7 as=19.04p ad=19.04p ps=116.8u pd=116.8u
 XMN4S  VBCT ten  nt   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1.75 copies of the VBN device, 17.5 uA. At 10 uA G4's Gm was only 1.3
-* times the LP losses at slow_hot. The follower's 2/gm is most of G4's input
+* 1.5 copies of the VBN device, 15 uA. At 10 uA G4's Gm was only 1.3 times
+* the LP losses at slow_hot. The follower's 2/gm is most of G4's input
 * resistance there, so Gm grows only as about I^0.7.
-XMN4   nt   VBN  VSS  VSS  sg13_hv_nmos w=7u l=2u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMN4   nt   VBN  VSS  VSS  sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMPU3  VBCT ten  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4K  nt   tenb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* precharge sink, 4 more units at 70 uA while PRE is high in test mode
+* precharge sink, 4 more units at 60 uA while PRE is high in test mode
 * A wake straight into test mode must bring G4's coupled gates (about 7 pF)
 * down from VDDA before ARM, which the unit alone takes about 0.7 us to do.
 * The units run at the density of XMBT, so VBCT holds when PRE falls.
@@ -140,7 +140,7 @@ XRBTX  VDDA rbtx VSS  rppd w=2u l=2.3u b=0
 XMBTX  btx  VBCT rbtx VDDA sg13_hv_pmos w=224u l=0.5u ng=28 as=76.16p ad=76.16p ps=467.04u pd=467.04u
 XMBTS  VBCT pteb btx  VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * four copies of XMN4
-XMN4X  ntx  VBN  VSS  VSS  sg13_hv_nmos w=28u l=2u ng=4 as=9.52p ad=9.52p ps=58.72u pd=58.72u
+XMN4X  ntx  VBN  VSS  VSS  sg13_hv_nmos w=24u l=2u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
 XMN4XS VBCT pte  ntx  VSS  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBTK  btx  pte  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4XK ntx  pteb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -30,16 +30,18 @@ XMRS   rsrc VBP  VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.6
 XMRW   rep  enb  rsrc VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRK   rsrc en   VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* replica diode, half the limiter device, weak inversion at 5 uA
-XMD    rep  rep  VCM  VSS  sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+* replica diode, a quarter of the limiter device, near weak inversion at 5 uA
+* LP's common mode sits 5 to 90 mV below VCM in test mode, because the LP
+* CMFB has little gain against the load's 1.0 V return, so the limiter
+* conducts more than this replica predicts, most of all at the slow corners.
+XMD    rep  rep  VCM  VSS  sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 
-* V_OFF, 5 uA through 27 kohm
+* V_OFF, 5 uA through 37 kohm
 * The rhigh part, with its wider process spread, lowers V_OFF at the fast
 * corner, where the loop has the least damping of its own. It also raises
-* V_OFF at the cold corner, where G4 alone then sets the amplitude, so it is
-* held to two fifths of R_OFF.
-XROFP  rep  roff VSS  rppd  w=1u l=60u b=0
-XROFH  roff gate VSS  rhigh w=1u l=8u b=0
+* V_OFF at the cold corner, so it is held under half of R_OFF.
+XROFP  rep  roff VSS  rppd  w=1u l=80u b=0
+XROFH  roff gate VSS  rhigh w=1u l=12u b=0
 * half the VBN device
 XMOS   gate VBN  VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOZ   gate enb  VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
