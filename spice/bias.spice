@@ -126,7 +126,7 @@ XMBT   VBCT VBCT rbt  VDDA sg13_hv_pmos w=56u l=0.5u ng=7 as=19.04p ad=19.04p ps
 XMN4S  VBCT ten  nt   VSS  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 1.5 copies of the VBN device, 15 uA. At 10 uA G4's Gm was only 1.3 times
 * the LP losses at slow_hot. The follower's 2/gm is most of G4's input
-* resistance there, so Gm grows only as about I^0.7.
+* resistance there, so 1.5 times the current gives 1.25 times the Gm.
 XMN4   nt   VBN  VSS  VSS  sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMPU3  VBCT ten  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4K  nt   tenb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -397,3 +397,50 @@ With the cutoff set by the total at each code, the span above code 12 is about 1
 | fast_hot | 33.77% | 31.45% | 2.64% | 12.64 MHz |
 
 slow_cold was not run alone; the CI run covers it. The cost is the centring: code 12 now sits 7.6% above 10.0 MHz at typical, and the natural frequency of the biquad alone at code 12 is 10.88 MHz at typical against the 11.0 MHz bound of its own row (`signoff run signoff/biquad.toml`, same commit). Keeping code 12 at 10 MHz as well needs larger units with the smaller fixed part, and the bits' wiring residues fitted again for them, which was not done here.
+
+## 28 G4's start margin at the slow corners
+
+With the biquad extracted, G4's test-mode conductance was 1.32 times the LP losses at slow_hot and 1.42 times at slow_cold, against at least 1.5 (biquad_margin at commit 83225f5, `signoff sim signoff/sitka.toml biquad_margin`, bias and limiter from their schematics). The CI run at commit 749adcd gave 1.38 at slow_cold. The test amplitude was 157 mV at slow_hot and 283 mV at fast_hot, close to both ends of its 150 to 300 mV range.
+
+### 28.1 Cause
+
+In test mode PRE4 holds G4's coupled gates at VBCT and its coupling plates sit on VCM, so each MC is a fixed source and G4 is a plain follower pair. Its Gm is 0.96/(R_S + 2/gm1), where 0.96 is the MN2 ratio and gm1 is the follower's transconductance at the VBCT current of 10 uA. At slow_hot R_S is about 3.6 kohm and 2/gm1 about 14 kohm, so the follower current sets the Gm, and 1.5 times the current gives only 1.25 times the Gm. The losses do not depend on G4's bias. They are the 25 uS of the load, the loop's own damping (the lead of C_S, largest at the slow corners) and the limiter. The table below divides G4's Gm (slope of the DC transfer of one schematic cell biased as G4 in test mode) by the margin to give the losses.
+
+| Corner | G4 Gm at 10 uA | G4 Gm at 15 uA | Margin at 10 uA | LP losses |
+|---|---|---|---|---|
+| typical | 62.5 uS | 77.0 uS | 1.875 | 33.3 uS |
+| slow_cold | 66.2 uS | 80.2 uS | 1.418 | 46.7 uS |
+| slow_hot | 53.7 uS | 67.0 uS | 1.320 | 40.7 uS |
+| fast_hot | 59.6 uS | 74.6 uS | 3.464 | 17.2 uS |
+
+With the losses unchanged, 15 uA gives 1.65 at slow_hot and 1.72 at slow_cold by hand. The amplitude is the harder part, because G4's drive at the amplitude grows with its current while the limiter is soft. The limiter is a symmetric NMOS in weak inversion, I = 2 I_F sinh(v/2U_T) with I_F = 10 uA exp(-V_OFF/(n U_T)), so its current grows e-fold only for each 2 U_T (52 to 62 mV) of differential swing, and a V_OFF low enough to hold the amplitude at the top corners also loads LP at small signal.
+
+A second cause was found on the way. The limiter's replica diode sits on VCM, but in test mode LP's common mode sits below VCM, because LP's CMFB has little loop gain against the loads returned to 1.0 V. The limiter therefore conducts more than its own bench (limiter_dc, LP held at VCM) shows. The values below were read at 3.3 us with G4 on, from plain copies of the biquad_margin decks of attempt 2.
+
+| Corner | VCM | LP common mode | Difference |
+|---|---|---|---|
+| typical | 1.058 V | 1.009 V | 48 mV |
+| slow_cold | 1.120 V | 1.031 V | 89 mV |
+| slow_hot | 1.141 V | 1.062 V | 79 mV |
+| fast_hot | 0.985 V | 0.979 V | 6 mV |
+
+Fitted to the runs, the limiter's small-signal conductance in the bench is about 2.3 times its value with LP at VCM at typical, 4 times at slow_hot and 20 times at slow_cold. About 10 uS of the 40.7 uS at slow_hot is therefore the limiter, against 2.5 uS with LP at VCM. Because the error is largest at the slow corners, any change of V_OFF trades the margin there against the amplitude at typical and fast_hot more steeply than the limiter was sized for.
+
+### 28.2 Attempts
+
+Each attempt was committed and run with `signoff sim signoff/sitka.toml biquad_margin` at each corner, on the biquad extracted after `make gds` at commit 83225f5 (no attempt changed the layout). Attempts 2 and 3 were sized with a describing-function balance at each corner, G4(A) = G_lim(A) + G_rest(A). G4 and G_lim come from the DC transfers of the schematic cell and limiter, and G_rest (the load and the loop) is fitted to the runs already made. The figures are the start margin and the differential peak at LP. The first row at typical and fast_hot is the CI run at commit 749adcd, and the rest are single runs.
+
+| Attempt | Change | Commit | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| before | G4 at 10 uA, R_OFF 63u rppd and 12u rhigh, diode 40u | 83225f5 | 1.875, 238.1 mV | 1.418, 216.4 mV | 1.320, 157.0 mV | 3.464, 282.9 mV |
+| 1 | G4 at 15 uA (XMN4 6u, XMN4X 24u) | 4bdab8b | 2.335, 303.3 mV | 1.703, 293.7 mV | 1.651, 230.9 mV | 3.263, 331.6 mV |
+| 2 | G4 at 17.5 uA, R_OFF 60u and 8u | 385d9a3 | 2.005, 235.7 mV | 1.579, 222.2 mV | 1.260, 146.7 mV | 2.344, 279.7 mV |
+| 3 | G4 at 15 uA, R_OFF 80u and 12u, diode 20u | 6d88c94 | 2.256, 285.8 mV | 1.702, 294.0 mV | 1.517, 204.0 mV | 2.623, 288.8 mV |
+
+Attempt 1 met the margin at every corner, as computed by hand, but the amplitude passed 300 mV at typical and fast_hot. Attempt 2 lowered V_OFF by 20 to 50 mV to hold the amplitude, sized with the limiter at LP = VCM. It held typical and fast_hot, but at slow_hot the limiter's small-signal loss rose by about 17 uS instead of the 4 uS predicted, so both rows were missed there. That run exposed the common-mode error of 28.1. Attempt 3 was sized with the limiter's DC transfer taken at each corner's fitted common-mode error. Its larger R_OFF weakens the limiter at small signal, and the replica diode at a quarter of the limiter's width (rather than half) makes up for it at large signal, since the limiter's current then grows faster than the replica's near the amplitude. V_OFF is 185 mV at typical by hand. The ring frequency in the same runs moved by under 0.5% (8.226 to 8.233 MHz at slow_hot, 9.135 to 9.104 MHz at slow_cold).
+
+### 28.3 Kept design and open points
+
+Attempt 3 is kept. G4 runs 15 uA per side in test mode, R_OFF is 80u of rppd and 12u of rhigh (about 37 kohm), and the replica diode is 20u/1u. Both rows are met at every corner, but with little room. The margin is 1.52 at slow_hot, the amplitude 294 mV at slow_cold, and by the fit a 10% change of R_OFF moves the amplitude by 50 mV or more. The lasting fix is a limiter referenced to LP's own common mode rather than to VCM, for example a replica diode whose source a small buffer holds at the common mode sensed across LP by high resistors. Such a sense loads LP in normal mode unless it is switched, and it was not designed here.
+
+Outside test mode the changed devices carry no current. XMN4 and XMN4X sit behind XMN4S and XMN4XS, the limiter's resistors and diode behind XMRW, and the limiter's gate is held at VSS. The replica diode's source is on VCM in every mode, so the narrower diode takes about half of its junction and overlap capacitance off VCM, a bias node. No normal-mode bench was run. The test-mode benches that read the count (trim, retrim, wake_test_count, osc_tracking and trim_code_margin) were not run with the new bias and limiter.
