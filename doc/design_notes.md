@@ -437,7 +437,7 @@ Each attempt was committed and run with `signoff sim signoff/sitka.toml biquad_m
 | 2 | G4 at 17.5 uA, R_OFF 60u and 8u | 385d9a3 | 2.005, 235.7 mV | 1.579, 222.2 mV | 1.260, 146.7 mV | 2.344, 279.7 mV |
 | 3 | G4 at 15 uA, R_OFF 80u and 12u, diode 20u | 6d88c94 | 2.256, 285.8 mV | 1.702, 294.0 mV | 1.517, 204.0 mV | 2.623, 288.8 mV |
 
-Attempt 1 met the margin at every corner, as computed by hand, but the amplitude passed 300 mV at typical and fast_hot. Attempt 2 lowered V_OFF by 20 to 50 mV to hold the amplitude, sized with the limiter at LP = VCM. It held typical and fast_hot, but at slow_hot the limiter's small-signal loss rose by about 17 uS instead of the 4 uS predicted, so both rows were missed there. That run exposed the common-mode error of 28.1. Attempt 3 was sized with the limiter's DC transfer taken at each corner's fitted common-mode error. Its larger R_OFF weakens the limiter at small signal, and the replica diode at a quarter of the limiter's width (rather than half) makes up for it at large signal, since the limiter's current then grows faster than the replica's near the amplitude. V_OFF is 185 mV at typical by hand. The ring frequency in the same runs moved by under 0.5% (8.226 to 8.233 MHz at slow_hot, 9.135 to 9.104 MHz at slow_cold).
+Attempt 1 met the margin at every corner, as computed by hand, but the amplitude passed 300 mV at typical and fast_hot. Attempt 2 lowered V_OFF by 20 to 50 mV to hold the amplitude, sized with the limiter at LP = VCM. It held typical and fast_hot, but at slow_hot the limiter's small-signal loss rose by about 17 uS instead of the 4 uS predicted, so both rows were missed there. That run exposed the common-mode error of 28.1. Attempt 3 was sized with the limiter's DC transfer taken at each corner's fitted common-mode error. The narrower replica diode raises the limiter's current by a fixed ratio, which acts as an offset of n U_T times its logarithm and so grows with temperature, while the longer R_OFF adds an offset that is largest at slow_cold, where rhigh is highest. Against the limiter before, the result is 1.2 to 1.3 times stronger at typical and slow_hot and 1.3 to 1.5 times at fast_hot, over 0 to 300 mV, and unchanged at slow_cold. At slow_hot that adds about 3 uS of small-signal loss against the 13 uS that G4 gains. V_OFF is 200 mV at typical (operating point of the limiter with its bias). The ring frequency in the same runs moved by under 0.5% (8.226 to 8.233 MHz at slow_hot, 9.135 to 9.104 MHz at slow_cold).
 
 ### 28.3 Kept design and open points
 
