@@ -34,6 +34,9 @@ XMRK   rsrc en   VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 * LP's common mode sits 5 to 90 mV below VCM in test mode, because the LP
 * CMFB has little gain against the load's 1.0 V return, so the limiter
 * conducts more than this replica predicts, most of all at the slow corners.
+* The width ratio adds an offset that grows with temperature, and with the
+* R_OFF below it holds the amplitude at typical and fast_hot while G4's
+* margin at slow_hot stays above 1.5.
 XMD    rep  rep  VCM  VSS  sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 
 * V_OFF, 5 uA through 37 kohm
