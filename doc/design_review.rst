@@ -202,11 +202,15 @@ biquad, with the other runs that each row names.
      - ``biquad_damping``, ``biquad_margin`` (``g4_start_margin``,
        ``test_amplitude``) and ``limiter_dc``; amplitude and start time
        from the trim bench
-     - Still open, listed. The limiter holds 157 to 283 mV at the four
-       corners (CI at 749adcd), so test_amplitude is met there, but G4's
-       start margin is 1.31 at slow_hot and 1.38 at slow_cold against 1.5,
-       and at the crossings the loop does not start at
-       fast_mos_slow_passives_hot (crossings record, section 2)
+     - Fixed at the four corners on the extracted biquad: with G4 at 15 uA
+       in test mode and the limiter resized for LP's common mode, the
+       start margin is 1.52 to 2.62 and the amplitude 204 to 294 mV
+       (biquad_margin at 6d88c94, design note 28), with little room at
+       slow_hot and slow_cold. At the crossings the loop did not start at
+       fast_mos_slow_passives_hot before this change, and the crossings
+       were not run again (crossings record, section 2, listed). The
+       damping against amplitude runs outside CI and is not recorded on the
+       extracted biquad, listed
    * - B3
      - The array units and fixed parts put code 12 near 10 MHz.
      - trimrange (``cutoff_code12_mhz``) and the trim bench (``code``,

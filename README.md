@@ -113,7 +113,7 @@ With the biquad extracted, a whole-filter test-mode transient takes about half a
 | `make crossings` | every block bench at the crossings of the ranges (doc/crossings.md) |
 | `make -k -j3 crossings-filter` | the whole filter's wake-up at the crossings, biquad extracted (signoff/full/sitka_crossings.toml) |
 
-The trim and retrim benches last ran at commit 83225f5, on the extracted biquad with the other blocks from their schematics (`signoff sim signoff/full/sitka_full.toml trim`, one folder a corner, and `retrim` at typical). Their figures are below, and design note 31 gives the counts behind them.
+The trim and retrim benches last ran at commit 83225f5, on the extracted biquad with the other blocks from their schematics (`signoff sim signoff/full/sitka_full.toml trim`, one folder a corner, and `retrim` at typical). Their figures are below, and design note 31 gives the counts behind them. They were made before the test-mode bias and limiter changes of design note 28, and were not run again after them.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
