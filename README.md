@@ -61,12 +61,12 @@ The figures come from `signoff run signoff/sitka.toml at commit 749adcd`, each t
 | trim_transients | <= 3 |  |  |  |  | not measured |  |
 <!-- end of results -->
 
-The start-up rows run outside CI (make startup-corners). Their last run, on the extracted biquad with the power-on hold of the wake timer, was `signoff sim signoff/full/sitka_full.toml startup` at commit f8dc2d8:
+The start-up rows run outside CI (make startup-corners). Their last run, on the extracted biquad with the power-on hold of the wake timer, was `signoff sim signoff/full/sitka_full.toml startup` at commit 83225f5, before the test-mode changes of design note 28, which carry no current outside test mode:
 
-| Row | slow_cold | fast_hot |
-|---|---|---|
-| startup_cm (mV) | 0.18 | 0.14 |
-| startup_settle (%) | 0.020 | 0.88 |
+| Row | Limit | slow_cold | fast_hot | Status |
+|---|---|---|---|---|
+| startup_cm | <= 10 mV | 0.17 | 0.14 | met |
+| startup_settle | <= 1 % | 0.009 | 0.87 | met |
 
 ## 3 Use
 
