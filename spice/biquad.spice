@@ -82,7 +82,7 @@ XS10P VBCT TESTB vbc4 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 * ----------------------------------------------------------------------------
 * BP and LP are held at VCM through most of PRE, so the coupling capacitors
 * of the cells they drive store the final common mode and not a node that
-* is still rising. PREN lets go 0.3 us before PRE ends, so a held input has
+* is still rising. PREN lets go 0.7 us before PRE ends, so a held input has
 * settled differentially by then. 4u/0.45u is about 1 kohm against 7 pF.
 XPB1 BPP PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPB2 BPN PREN VCM VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -29,11 +29,15 @@ XMRC   OUT  VCP  cr   VDDA sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=8
 XCC    CC   gc   cap_cmim w=45.5u l=45.5u
 * 2.4 Mohm puts the coupling corner near 20 kHz and keeps its noise small
 XRB    gc   gm   VSS  rhigh w=0.5u l=80u b=9
-* precharge switch, 0.5 kohm against the 5 kohm of C_C at 10 MHz, so G4 stays
-* a plain follower pair in test mode
-XMPRE  gc   PREB VBC  VDDA sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* precharge switch, about 7 kohm at slow_cold, so C_C follows VBC in 25 ns
+* Kept narrow because every switch throws its channel charge onto VBC as PRE
+* ends, and the gates follow VBC while their own switches open. At 20u the
+* gates kept about 10 mV, at 2u under 1 mV. The VBC buffer, not the switch,
+* sets how fast the gates come down from VDDA at wake-up. Once drawn, the
+* tracks of the switch and dummy gates add a larger kick of their own.
+XMPRE  gc   PREB VBC  VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * half-size dummy takes back the channel charge that the switch leaves on C_C
-XMPD   gc   PRE  gc   VDDA sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPD   gc   PRE  gc   VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * opens R_B when the pair is off, so no current flows from VDDA into VBC
 XMEN   gm   ENB  VBC  VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * holds MC and its replica off, minimum size

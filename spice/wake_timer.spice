@@ -95,8 +95,11 @@ XRSX  rampx PD   VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.6
 * The ramp is held at VSS in power-down and while PREN is high. The mirror
 * gate has settled by the time PREN falls, so the time from PREN to PRE is the ramp alone.
 XMRZ  rampz vbpf VDDA VDDA sg13_hv_pmos w=2u   l=2u ng=2 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* 0.76 pF
-XCZ   rampz VSS  cap_cmim w=22.5u l=22.5u
+* 1.21 pF, a lead of 0.70 us at fast_hot and 0.75 us at slow_cold
+* The LP common mode overshoots after PREN and was still moving 0.5 us later,
+* and the coupling capacitors store whatever it has left to move when PRE
+* ends.
+XCZ   rampz VSS  cap_cmim w=28.4u l=28.4u
 XRSZ  rampz PD   VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XRNZ  rampz PREN VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
@@ -150,7 +153,7 @@ XPON  PRE   prex   VSS  VSS  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u
 * ----------------------------------------------------------------------------
 * Node precharge
 * ----------------------------------------------------------------------------
-* PREN releases the integrator nodes about 0.5 us before PRE ends, so the
+* PREN releases the integrator nodes about 0.7 us before PRE ends, so the
 * filter settles to the held input, common mode included, while the coupled
 * gates are still on VBC. The coupling capacitors then store the final
 * state, and no error is left to decay through R_B C_C.
