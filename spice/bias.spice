@@ -20,6 +20,9 @@ XMIP6  bq0  PRE4 nb   VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 XMIN2  bq0  PRE  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIN6  bq0  PRE4 VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIK6  nb   PRE  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* early release, for the sink gate
+XMIP13 bq0b bq0  VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN13 bq0b bq0  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * release delay, about 10 ns
 * The buffer holds VBC for a while after every cell's precharge switch has
@@ -111,7 +114,15 @@ XMBX   bx   VBC  rbx  VDDA sg13_hv_pmos w=129u l=0.5u ng=15 as=43.86p ad=43.86p 
 * switches sized for tens of mV at 150 uA
 XMBXS  VBC  bufb bx   VDDA sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * 15 copies of the VBN device
-XMN3   nx   VBN  VSS  VSS  sg13_hv_nmos w=60u l=2u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
+XMN3   nx   n3g  VSS  VSS  sg13_hv_nmos w=60u l=2u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
+* sink gate leaves VBN before the drain opens
+* As its drain falls, XMN3 draws about 80 fC through its gate. Taken from
+* VBN it pulled VBN down by 26 mV and VCM by 34 mV for 0.5 us just after the
+* coupled gates were let go. The gate switch opens about 10 ns ahead of the
+* drain switch, so the kick lands on XMN3's own gate, and 2.4 Mohm returns
+* it from VBN over about 1.3 us, at about 1 mV on VBN.
+XMN3G  n3g  bq0b VBN  VSS  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRN3G  n3g  VBN  VSS  rhigh w=0.5u l=80u b=9
 XMN3S  VBC  buf  nx   VSS  sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * keepers for the switched nodes while the buffer is off
 XMBXK  bx   buf  VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
