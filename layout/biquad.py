@@ -267,10 +267,6 @@ class Block:
         for x, y, net, kind in sorted(pins):
             if net not in order:
                 order.append(net)
-        # The coupled gates take the lowest tracks, so that their risers stay
-        # short beside the precharge drive risers, whose edges would otherwise
-        # couple tens of femtofarads onto the gates as PRE ends.
-        order.sort(key=lambda net: not net.endswith(".gc"))
         if self.shield is None:
             # A pair of nets that leave the block lies between two VSS tracks, which
             # leave with it, so both nets of the pair see the same neighbours.
