@@ -34,7 +34,9 @@ XRB    gc   gm   VSS  rhigh w=0.5u l=80u b=9
 * ends, and the gates follow VBC while their own switches open. At 20u the
 * gates kept about 10 mV, at 2u under 1 mV. The VBC buffer, not the switch,
 * sets how fast the gates come down from VDDA at wake-up. Once drawn, the
-* tracks of the switch and dummy gates add a larger kick of their own.
+* gate's long risers beside the switch and dummy gate risers take a larger
+* kick from the drive edges than the switch gives, -9 mV on a B pair at
+* fast_hot.
 XMPRE  gc   PREB VBC  VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * half-size dummy takes back the channel charge that the switch leaves on C_C
 XMPD   gc   PRE  gc   VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

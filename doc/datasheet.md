@@ -35,7 +35,7 @@ The pins of sitka_lpf are listed below. The counter (osc_counter) is the logic p
 
 PD must be high while VDDA rises. The wake timer measures its pulses with the bias currents, and during a supply ramp it ends PRE before VDDA has settled, so the coupled gates would keep a voltage that no longer matches VBC (design note 25). The wake-up described below then brings the filter to its normal state.
 
-In power-down the IREF path is open, every bias output sits at its off rail, N1, BP and LP are clamped to VSS and every coupled gate is held at VDDA. When PD falls the bias starts and PRE shorts every coupled gate to VBC. PREN holds N1, BP and LP at VCM until 0.4 to 0.55 us before PRE ends, so the filter has settled to its input, common mode included, when the coupling capacitors are released. PRE ends 0.9 to 1.45 us after PD falls.
+In power-down the IREF path is open, every bias output sits at its off rail, N1, BP and LP are clamped to VSS and every coupled gate is held at VDDA. When PD falls the bias starts and PRE shorts every coupled gate to VBC. PREN holds N1, BP and LP at VCM until 0.70 to 0.75 us before PRE ends, so the filter has settled to its input, common mode included, when the coupling capacitors are released. PRE ends 1.31 us after PD falls at fast_hot and 1.70 us at slow_cold.
 
 In test mode G2's A pair is unbiased, G4's inputs are swapped, G4's coupling plates are parked on VCM and PRE4 holds G4's coupled gates at VBCT, so G4 is a plain reversed follower pair at 10 uA per side. A sink holds VBCT while PRE is high, so G4 is biased before the loop starts. The biquad then oscillates at its natural frequency. A limiter across LP, enabled only while TEST is high and the filter is awake, holds the amplitude between 150 and 300 mV at LP, below the loop cells' large-signal region. ARM rises when TEST is high, PD is low and PRE has ended. It steps a 20 fF cap_cmim on BP+ to start the loop, enables the comparator and releases the counter. The counter skips 16 periods and counts 40 MHz cycles over the next 32 (128 at 10 MHz), then holds COUNT and DONE until TEST falls. TIMEOUT rises if no edge arrives for 2 us. When TEST falls, PRE4 keeps G4 and G2's A pair precharged for 1 us and the VBC buffer stays on while PRE or PRE4 is high.
 

@@ -415,3 +415,81 @@ The runs below were made on the new GDS (`make gds`, extracted biquad, other blo
 | law_step_err of XC2's drawn array, typical, slow_hot, fast_hot (cap_array_law) | 0.023, 0.120, 0.121 units | 0.022, 0.102, 0.138 units |
 
 The trimrange figures come from `signoff sim signoff/sitka.toml trimrange --corner typical` and the others from `signoff run` of signoff/biquad.toml and signoff/cap_array.toml, all at the commit that made the change. The step error at fast_hot rose by 0.017 units and stays under its 0.15 limit, so the residues were not fitted again.
+
+## 30 A staged release of the precharge switches
+
+Before this change the wake bench read 1.43% at typical and 2.98% at fast_hot (0.30% at slow_cold, 0.06% at slow_hot) on the extracted biquad in the CI run at 749adcd, and note 20 traced the error to the kick of the 20u precharge switches onto VBC. The precharge switches are now 2u with a 1u dummy, PRE ends about 0.3 us later, and the VBC buffer's sink no longer draws its gate charge from VBN as it turns off. wake_settle then reads 0.36% at typical, 0.32% at slow_cold and 0.27% at slow_hot, and is still missed at fast_hot with 1.20%, where the drawn risers of the coupled gates take a kick from the switch and dummy gate nets. A drawing with short gate risers met the row at every corner but lowered the test-mode amplitude at slow_hot below its limit, so it was not kept.
+
+### 30.1 Hand analysis
+
+The hv PMOS has 6.95 nm of gate oxide, about 5.0 fF/um2. At fast_hot VBC sits near 2.8 V, so a 20u/0.5u switch holds about 110 fC in its channel and 3.4 fF of overlap on each side. As it opens it throws about 65 fC onto VBC and as much onto its gate, which the half-size dummy takes back. The twelve enabled switches throw about 0.8 pC onto VBC, which rose by 200 mV (note 20), so VBC carries about 4 pF. A gate followed about 24 mV of that jump while its own switch was still opening, and its dummy took back 14 mV (note 20). Both the jump and the share scale with the switch width, so a 2u switch leaves about 1 mV.
+
+A staged release would hold each gate through a narrow switch for 100 to 300 ns after the wide switches open. The narrow switch alone then sets the last kick, and the gate's tracking of VBC in the meantime. A 2u switch is about 6.9 kohm at slow_cold and a gate carries 3.4 to 3.7 pF (C_C, MC and MR, wiring), so the gate follows VBC with a time constant of 24 ns. The wide switch adds nothing to this. At wake-up the gates come down from VDDA at the rate of the VBC buffer's 150 uA sink (about 45 pC in 0.3 us), whatever the switch width. A single 2u switch released later is therefore the staged release without its first stage, and it needs no second release signal, no new drawn device and no change in test mode, where note 20 found that the 2u switch holds G4 as well as the 20u one.
+
+The later release comes from the Z ramp of the wake timer, which charges cap_cmim with 2.5 uA from the VBP mirror up to an inverter threshold near 0.45 VDDA. IREF is fixed, so the lead follows the capacitor corner and the supply, as the existing leads do. 0.45 pF more (1.21 pF in all) adds 0.24 us at 3.0 V and 0.29 us at 3.6 V before the capacitor corner. A gate held through 24 ns lags a plate that still moves at dV/dt by 24 ns times dV/dt, so LP must be nearly still when PRE ends. At fast_hot LP was still rising at 0.09 V/us 0.7 us after PREN, which left the gates coupled to BP and LP 0.7 to 2.5 mV above VBC just before the release.
+
+### 30.2 Attempts
+
+Each wake figure below comes from `signoff sim signoff/sitka.toml wake --corner CORNER` with the biquad extracted from the GDS of `make gds` at the commit named, and the other blocks from their schematics. The figure at 10 us is the bench's late reading.
+
+| Attempt | Commit | Corner | wake_settle at 2 us (%) | at 10 us (%) | wake_cm (mV) |
+|---|---|---|---|---|---|
+| 20u switches, Z ramp 0.76 pF (CI run) | 749adcd | typical | 1.43 | | 0.11 |
+| | | slow_cold | 0.30 | | 2.26 |
+| | | slow_hot | 0.06 | | 2.80 |
+| | | fast_hot | 2.98 | | 1.02 |
+| 1: 2u/1u switches, Z ramp 1.21 pF | 78fa31e | typical | 0.091 | 0.038 | 2.39 |
+| | | slow_cold | 1.235 | 0.147 | 11.64 |
+| | | fast_hot | 0.746 | 0.372 | 0.78 |
+| 2: as 1, sink gate leaves VBN first | 0832243 | typical | 0.361 | 0.038 | 4.68 |
+| | | slow_cold | 0.317 | 0.155 | 0.97 |
+| | | slow_hot | 0.271 | 0.034 | 4.16 |
+| | | fast_hot | 1.199 | 0.364 | 3.24 |
+
+Attempt 1 cured typical and fast_hot but missed both rows at slow_cold, so slow_hot was not run. A plain ngspice deck taken from its slow_cold run (gates, bias outputs and node common modes saved, 3.6 us) shows why. PRE ended 1.70 us after PD fell and 0.75 us after PREN, with LP's common mode flat at 1.072 V. Within 10 ns of the release VBN fell by 26 mV, VCM by 34 mV and VCN by 37 mV, and they took about 0.5 us to recover. The node common modes followed VCM down by 12 to 27 mV, the coupled gates followed their plates, and the difference fell from 100.0 mV to 98.1 mV at 3.0 us before it returned to 99.2 mV. The cause is the VBC buffer's sink XMN3 (60u/2u, 15 copies of the VBN device). When its drain switch opens about 10 ns after PRE, its drain falls by 2 V and the device leaves saturation, so it draws about 80 fC through its gate (a third of its 0.56 pF channel at 0.25 V of overdrive, and 18 fF of drain overlap) from VBN, which carries about 1.5 pF. The dip to 1.059 V that note 20 saw 170 ns after the release at slow_cold with 2u switches is the same kick, not a common mode still moving.
+
+In attempt 2 XMN3's gate reaches VBN through a 1u switch, which opens as soon as PRE falls and about 10 ns before the drain switch, and through 2.4 Mohm of rhigh. The 80 fC then lands on XMN3's own gate and returns from VBN over about 1.3 us, at most about 60 nA against the 70 uS of the VBN diode, or about 1 mV. The same kind of deck from the fast_hot run of attempt 2 shows VBN moving by 1.8 mV at the release. slow_cold then meets both rows, and VCM still dips by about 7 mV at fast_hot.
+
+### 30.3 The error left at fast_hot
+
+That fast_hot deck shows the gates 5 to 20 ns after PRE ends, against their value just before it. G2's A pair moved by -2.3 mV, G2's B pair by -9.5 mV, G4's B pair by -8 to -13 mV and G1's pairs, which are not drawn, by -0.7 mV. G1 shows the share of the devices alone. In the extracted biquad each B pair's gate couples 19.2 to 20.8 fF to its dummy's gate net (preb, which falls by VDDA as PRE ends) and 9.5 to 10.3 fF to its switch's gate net (prebb, which rises). Each A pair's gate couples 5.6 to 6.0 fF to prea and 2.7 to 2.9 fF to preab. The difference, about 10 fF times 3.6 V on 3.7 pF, gives 9.4 mV on a B pair, and 3 fF gives 3.2 mV on an A pair. VBC couples 25.5 fF to each cell's preab and 10.3 fF to its prebb and jumps by 74 mV at fast_hot, but the gates have let go of it by the time it settles. With the 20u switches, their own kick of about +10 mV had hidden this coupling. The switch width moves the A and B pairs together, so the 7 mV between G2's pairs is set by the drawing alone. The dummy's gate net and the switch's gate net must couple equally to the coupled gate, so that their opposite edges cancel, or couple little to it at all.
+
+Two drawings were tried first and not kept, neither simulated beyond its extraction (the first from `signoff sim signoff/sitka.toml pd --corner fast_hot`, the second from the wake bench at fast_hot, each stopped once the extracted netlist was written). VSS tracks on both sides of the four drive nets in every gm_cell channel left the coupling to the gates unchanged (19.2 to 20.8 fF and 9.5 to 10.3 fF), though they cut VBC to preab from 25.5 to 10.3 fF. A 2u switch drawn as two fingers left it unchanged as well. Both passed DRC and LVS and were reverted.
+
+The track and pin list of the layout script then located the coupling. In the PMOS row's channel the coupled gates had tracks near the top (51.7 and 52.7 um on G2's B pair, against pins near 3 um), so every gate pin rose about 49 um on Metal2. The dummy's gate riser (preb) runs between the risers of its source and drain, which are both the coupled gate, and the switch's gate riser (prebb) has the gate's riser on one side only, hence the ratio of two between the two couplings. The same long risers carried most of the B pairs' 339 to 366 fF of gate wiring (note 22). In attempt 3 the coupled gates take the lowest tracks of every gm_cell channel, so their risers stay short.
+
+| Extracted coupling, G2 | Attempt 2 (fF) | Attempt 3 (fF) |
+|---|---|---|
+| B pair gate to preb, to prebb | 19.2 to 19.6, 9.5 to 9.7 | 5.2 to 5.6, 2.5 to 2.7 |
+| A pair gate to prea, to preab | 5.6 to 6.0, 2.7 to 2.9 | 4.4 to 4.8, 2.1 to 2.3 |
+| B pair gate, total wiring (P / N) | 361.0 / 366.7 | 125.4 / 133.7 |
+| A pair gate, total wiring (P / N) | 133.6 / 139.7 | 113.7 / 120.2 |
+
+G3 and G4 match G2 within 1.2 fF. The net coupling of the drive nets falls to 2.4 fF on the A pairs and 2.9 fF on the B pairs, so it no longer sets G2's pairs apart, and the halves of every gate lie within 8.3 fF (tools/halves.py on the extracted netlist, against 6.1 fF before). The gate's total wiring fell by about 220 fF on the B pairs, which raises their share of C_C from 0.85 to 0.90, the same as the A pairs'. The wake figures of attempt 3 (commit 6a90652, runs as above) are given below. The attempt was reverted (commit 8abd50b), because it lowered the test-mode amplitude at slow_hot below its limit (section 30.4).
+
+| Corner | wake_settle at 2 us (%) | at 10 us (%) | wake_cm (mV) |
+|---|---|---|---|
+| typical | 0.146 | 0.326 | 4.78 |
+| slow_cold | 0.030 | 0.125 | 1.79 |
+| slow_hot | 0.109 | 0.308 | 4.82 |
+| fast_hot | 0.662 | 0.117 | 3.62 |
+
+At typical and slow_hot the error at 10 us (0.33% and 0.31%) is larger than at 2 us, so a small error left on the gates still drifts through R_B C_C after the reading.
+
+### 30.4 Other rows
+
+The runs below were made with `signoff sim signoff/sitka.toml BENCH --corner CORNER` on the extracted biquad, at the commit named. The run at af57e38 was made before this change.
+
+| Row | Before | Attempt 2 (0832243, kept) | Attempt 3 (6a90652, reverted) |
+|---|---|---|---|
+| active_power, typical | 6.42 mW (CI run at 749adcd) | 6.472 mW | 6.429 mW |
+| powerdown_current, fast_hot | 0.0788 uA (CI run at 749adcd) | 0.0788 uA | 0.0788 uA |
+| g4_start_margin, slow_hot (biquad_margin) | 1.320 (af57e38) | 1.358 | 1.299 |
+| test_amplitude, slow_hot (biquad_margin) | 157.0 mV (af57e38) | 159.2 mV | 148.6 mV |
+| test-mode frequency, slow_hot (biquad_margin) | 8.23 MHz (af57e38) | 8.33 MHz | 8.52 MHz |
+
+The power bench reads 2.9 to 3.9 us after PD falls, where the coupled gates still hold what the release left on them, and gates that sit below VBC draw more current in MC and its replica. The awake operating point draws 6.44 mW (note 20). The wake timer's own bench (benches/blocks/wake_timer_tran.sp with the typical header, plain ngspice) gives a PRE width of 1.44 us and a lead of 0.75 us at typical. In the filter PRE ends 1.31 us after PD falls at fast_hot and 1.70 us at slow_cold, later than the 1.0 to 1.3 us of the architecture. ARM waits for PRE, so a wake straight into test mode starts its count about 0.3 us later.
+
+Attempt 3 lowered the limited test-mode amplitude at slow_hot to 148.6 mV, below the 150 mV of test_amplitude, and raised the ring's frequency by 3.5%. Its track order moves every other track of a gm_cell channel and raises the B pairs' share of C_C from 0.85 to 0.90, which changes the cells' compensation, so it was reverted and attempt 2 is the design. Shortening only the risers of the gates beside the drive nets, or drawing the dummy with one gate-net riser, is the next step for fast_hot, and it must be checked with biquad_margin, thd and trimrange.
+
+The thd, func, noise, trimrange and cmfb benches, the trim, retrim and start-up benches and the crossings were not run after this change. The 2u switch is off in normal operation, and the junction and overlap capacitance that it removes from each gate is small against the 3.1 pF of C_C.
