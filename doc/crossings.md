@@ -43,6 +43,18 @@ The biquad's test-mode margin bench (biquad_margin, schematic biquad) gave the f
 
 At fast_mos_slow_passives_hot the test-mode loop does not start (1.2 mV at LP at the end of the bench), so the count would time out there, and at the two cold crossings the amplitude is below 150 mV and the start margin below 1.5. The misses sit at the crossings with slow passives or a cold die, as g4_start_margin misses at slow_cold and slow_hot; their cause was not separated by a run. These cases are listed in signoff/pending and were not mended.
 
+After G4's test-mode current was raised to 15 uA and the limiter resized (design note 28), biquad_margin was run again at the five crossings on the extracted biquad, with the bias and the limiter from their schematics (`signoff sim signoff/full/sitka_crossings.toml biquad_margin` at commit 60d343b).
+
+| Crossing | G4 start margin | Limited amplitude at LP (mV) | Ring (MHz) |
+|---|---|---|---|
+| fast_hot_low_supply | 3.29 | 311 | 10.19 |
+| fast_mos_slow_passives_cold | 1.64 | 278 | 9.37 |
+| fast_mos_slow_passives_hot | 1.43 | 194 | 8.46 |
+| slow_mos_fast_passives_cold | 2.89 | 352 | 11.12 |
+| slow_mos_fast_passives_hot | 3.66 | 311 | 9.93 |
+
+The loop now starts at every crossing, but the amplitude passes 300 mV at three of them and the start margin is 1.43 at fast_mos_slow_passives_hot. The amplitude is highest where the passives are fast, because R_OFF sets the limiter's onset while G4's drive follows the transistors, and the limiter's onset follows VCM rather than LP's common mode (design note 28.3). A limiter referenced to LP's own common mode is the cure, and it is not built. These cases are listed in signoff/pending.
+
 ## 3 Drawn trim array
 
 XC2's array, drawn alone and extracted, kept its law at every crossing and at slow_cold: the largest error of one code step against the law was 0.097 to 0.124 units (at most 0.15 at the sign-off corners), the largest at slow_cold. Run on its schematic, with the wiring residues that are fitted to the drawn array and no wiring, the same bench gives 0.73 to 0.91 units, which is why the array is judged extracted.
