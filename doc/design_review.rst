@@ -58,11 +58,12 @@ The table lists the findings in the order they were raised.
        off at 2 us. Floating nodes in power-down can wake with the
        followers cut off.
      - serious
-     - PRE ends 1.0 to 1.3 us after PD falls, timed by a mirror current into
-       cap_cmim. N1, BP and LP are clamped to VSS in power-down. The case
-       held in simulation too (N1 still at 0.8 V when PRE ended, +5.6 dB
-       that decayed over 10 us), so N1, BP and LP are also held at VCM
-       until PREN ends, about 0.3 us before PRE.
+     - PRE ends 1.3 to 1.7 us after PD falls (fast_hot to slow_cold),
+       timed by a mirror current into cap_cmim. N1, BP and LP are clamped
+       to VSS in power-down. The case held in simulation too (N1 still at
+       0.8 V when PRE ended, +5.6 dB that decayed over 10 us), so N1, BP and
+       LP are also held at VCM until PREN ends, 0.70 to 0.75 us before PRE
+       (design note 30).
      - wake bench (``wake.cm_err_mv``, ``wake.settle_err_pct``)
    * - R5
      - A replica that sinks 10 uA takes 1.7 us to pull twelve coupled gates
@@ -197,20 +198,23 @@ biquad, with the other runs that each row names.
        and is listed for that reason
    * - B2
      - A limiter across LP, enabled only in test mode, with its onset on a
-       replica diode. G4 runs 10 uA per side in test mode. A faster mirror
+       replica diode. G4 runs 15 uA per side in test mode. A faster mirror
        pull-up in every cell side removes most of the loop's growth.
      - ``biquad_damping``, ``biquad_margin`` (``g4_start_margin``,
        ``test_amplitude``) and ``limiter_dc``; amplitude and start time
        from the trim bench
-     - Fixed at the four corners on the extracted biquad: with G4 at 15 uA
-       in test mode and the limiter resized for LP's common mode, the
-       start margin is 1.52 to 2.62 and the amplitude 204 to 294 mV
-       (biquad_margin at 6d88c94, design note 28), with little room at
-       slow_hot and slow_cold. At the crossings the loop did not start at
-       fast_mos_slow_passives_hot before this change, and the crossings
-       were not run again (crossings record, section 2, listed). The
-       damping against amplitude runs outside CI and is not recorded on the
-       extracted biquad, listed
+     - Met at the four corners, open at the crossings, listed. With G4 at
+       15 uA and the limiter resized for LP's common mode, the start margin
+       is 1.52 to 2.62 and the amplitude 204 to 294 mV on the extracted
+       biquad (biquad_margin at 6d88c94, design note 28), with little room
+       at slow_hot and slow_cold. At the crossings the loop starts
+       everywhere, but the amplitude reaches 311 to 352 mV at three of them
+       and the margin is 1.43 at fast_mos_slow_passives_hot (crossings
+       record, section 2), because the limiter's onset follows VCM rather
+       than LP's common mode. The damping against amplitude, recorded
+       outside CI (design note 31), is 0.55 to 0.71 a period up to 300 mV
+       at three corners, but at fast_hot the loop alone grows from about
+       240 mV
    * - B3
      - The array units and fixed parts put code 12 near 10 MHz.
      - trimrange (``cutoff_code12_mhz``) and the trim bench (``code``,

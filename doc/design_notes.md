@@ -561,3 +561,14 @@ The ring follows the biquad's natural frequency, while the third-order -3 dB poi
 These runs were made before the test-mode changes of note 28, which raise the ring's amplitude at typical from 226 to about 286 mV and moved the ring frequency of the biquad alone by under 0.5% at the slow corners. The trim and retrim benches were not run again after them.
 
 The retrim bench at typical (same commit) read a fresh count of 137 at code 12 and second counts of 137, 137 and 138 after TEST was low for 0.2, 1 and 3 us and the code was written again, so retrim_count is met with an error of 1. Woken straight into test mode the filter counted 140, 3 above the awake count, so wake_test_count is missed. The count after a wake into test mode is read while the coupled gates still carry the release error of PRE that sets wake_settle (note 20), which decays with R_B C_C, so the same cure applies to both.
+
+The biquad's own damping in test mode, with G4 and the limiter held off, was recorded at the four corners with `signoff sim signoff/full/sitka_full.toml biquad_damping` at commit 60d343b (extracted biquad, after note 28). Each figure is the ratio of one ring peak to the one before it.
+
+| Corner | Ring near 40 mV | Ring near 250 mV | Lowest amplitude that grows | Ring at that amplitude |
+|---|---|---|---|---|
+| typical | 0.69 a period, 10.07 MHz | 0.71, 9.99 MHz | 796 mV | 7.2 MHz |
+| slow_cold | 0.55, 9.33 MHz | 0.56, 9.26 MHz | 1179 mV | 6.0 MHz |
+| slow_hot | 0.66, 8.48 MHz | 0.69, 8.43 MHz | 1293 mV | 5.1 MHz |
+| fast_hot | 0.97 (at 76 mV), 10.79 MHz | 1.03 to 1.06, 10.5 MHz | 243 mV | 10.6 MHz |
+
+At three corners the loop is damped well past the test amplitude and grows only above 0.8 V, where the cells reach full scale. At fast_hot it is barely damped while small and grows from about 240 mV, so the limiter alone holds the ring there (289 mV, note 28). The same lack of damping is the raised Q of the normal-mode response at fast_hot, which puts the cutoff 13.6% above the ring.
