@@ -170,7 +170,7 @@ The table lists the findings in the order they were raised.
 
 A review of the first build raised nine further findings (B1 to B9). The
 table gives the fix that the design carries, the bench or row that shows
-it, and its state after the CI run at commit 749adcd on the extracted
+it, and its state after the CI run at commit 4a7c350 on the extracted
 biquad, with the other runs that each row names.
 
 .. list-table::
@@ -191,7 +191,7 @@ biquad, with the other runs that each row names.
        while VDDA rises.
      - every bench at every corner and mismatch sample in ``signoff run``;
        the start-up bench (``startup_cm``, ``startup_settle``) outside CI
-     - Fixed. In the CI run at 749adcd every bench found its operating
+     - Fixed. In the CI run at 4a7c350 every bench found its operating
        point at every corner and sample, the cmfb bench at slow_cold too.
        The start-up bench with the power-on hold met both rows at slow_cold
        and fast_hot (commit f8dc2d8, design note 25); it runs outside CI
@@ -228,8 +228,10 @@ biquad, with the other runs that each row names.
      - Halved flipped-follower sources. Two other changes were tried and
        not kept.
      - noise bench at typical and slow_hot, with the device shares
-     - Still open after three attempts (design note 18), listed. 35.04
-       nV/rtHz at slow_hot on the extracted biquad (CI at 749adcd)
+     - Met without margin, listed for its aim. 34.97 nV/rtHz at slow_hot
+       and 30.16 at typical on the extracted biquad (CI at 4a7c350),
+       against the 35 of the row and the 33 aimed at; three attempts on the
+       cell are recorded (design note 18)
    * - B5
      - The search counts code 12, predicts the code from the trim law and
        counts it and its neighbour side by side, three transients in all.

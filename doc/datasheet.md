@@ -54,30 +54,30 @@ The shortest TEST low time is not yet established on the extracted biquad. The r
 The figures below come from the sign-off run of CI at commit 7215de8 (`signoff run signoff/sitka.toml`), with the biquad simulated from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads. No figure is from the model yet, because it is not built. The trim search, the retrim and the start-up run outside CI, and the trim figures of the last whole run (commit 8dc9587) are given in the README, section 4.
 
 <!-- results: written by tools/results_table.py -->
-The figures come from `signoff run signoff/sitka.toml at commit 749adcd`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending).
+The figures come from `signoff run signoff/sitka.toml at commit 4a7c350`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending), and a figure in parentheses is at a corner that the row does not name, so it is shown and not judged.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  |  |  | not measured |  |
 | cutoff_untrimmed | reported |  |  |  |  | not measured |  |
 | osc_tracking | <= 3 % |  |  |  |  | not measured |  |
-| trim_span_down | >= 30 % | 33.94 | 34.12 | 34.95 | 33.77 | met | schematic, biquad extracted |
-| trim_span_up | >= 30 % | 31.85 | 32.04 | 33.88 | 31.45 | met | schematic, biquad extracted |
-| trim_step | <= 3 % | 2.694 | 2.717 | 2.839 | 2.637 | met | schematic, biquad extracted |
-| passband_gain | >= -1 dB, <= 1 dB | 0.1931 | 0.07561 | 0.07295 | 0.2784 | met | schematic, biquad extracted |
-| stopband | >= 24 dB | 25.67 | 27.29 | 28.71 | 23.91 | missed | schematic, biquad extracted |
-| thd | <= -40 dBc | -68.57 | -69.18 | -72.81 | -64.39 | met | schematic, biquad extracted |
-| thd_mismatch | <= -40 dBc | -60.08 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
-| noise | <= 35 nV/rtHz | 30.24 |  | 35.04 |  | missed | schematic, biquad extracted |
-| cell_thd | reported | -68.03 |  |  |  | reported | schematic, biquad extracted |
-| follower_thd | reported | -46.83 |  |  |  | reported | schematic, biquad extracted |
-| active_power | <= 6.5 mW | 6.42 |  |  |  | met | schematic, biquad extracted |
-| powerdown_current | <= 2 uA |  |  |  | 0.07876 | met | schematic, biquad extracted |
-| wake_cm | <= 10 mV | 0.1091 | 2.261 | 2.801 | 1.017 | met | schematic, biquad extracted |
-| wake_settle | <= 1 % | 1.429 | 0.2962 | 0.06198 | 2.983 | missed | schematic, biquad extracted |
-| cmfb_n1_margin | >= 45 deg | 75.49 | 81.96 | 74.1 | 65.55 | met | schematic, biquad extracted |
+| trim_span_down | >= 30 % | 33.92 | 34.09 | 34.91 | 33.76 | met | schematic, biquad extracted |
+| trim_span_up | >= 30 % | 31.69 | 31.89 | 33.46 | 31.32 | met | schematic, biquad extracted |
+| trim_step | <= 3 % | 2.667 | 2.729 | 2.78 | 2.689 | met | schematic, biquad extracted |
+| passband_gain | >= -1 dB, <= 1 dB | 0.1091 | 0.07656 | 0.08268 | 0.05161 | met | schematic, biquad extracted |
+| stopband | >= 24 dB | 27.17 | (29.03) | (30.49) | (25.04) | met | schematic, biquad extracted |
+| thd | <= -40 dBc | -70.18 | -68.55 | -73.06 | -69.5 | met | schematic, biquad extracted |
+| thd_mismatch | <= -40 dBc | -57.8 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
+| noise | <= 35 nV/rtHz | 30.16 |  | 34.97 |  | met | schematic, biquad extracted |
+| cell_thd | reported | -68.17 |  |  |  | reported | schematic, biquad extracted |
+| follower_thd | reported | -46.91 |  |  |  | reported | schematic, biquad extracted |
+| active_power | <= 6.5 mW | 6.473 |  |  |  | met | schematic, biquad extracted |
+| powerdown_current | <= 2 uA |  |  |  | 0.0788 | met | schematic, biquad extracted |
+| wake_cm | <= 10 mV | 4.736 | 0.8755 | 4.116 | 3.274 | met | schematic, biquad extracted |
+| wake_settle | <= 1 % | 0.3698 | 0.3118 | 0.2706 | 1.201 | missed | schematic, biquad extracted |
+| cmfb_n1_margin | >= 45 deg | 75.56 | 82.06 | 74.14 | 65.55 | met | schematic, biquad extracted |
 | cmfb_bp_margin | >= 45 deg | 68.82 | 73.58 | 69.6 | 61.48 | met | schematic, biquad extracted |
-| cmfb_lp_margin | >= 45 deg | 89.83 | 106 | 88.83 | 71.4 | met | schematic, biquad extracted |
+| cmfb_lp_margin | >= 45 deg | 89.89 | 106.1 | 88.86 | 71.4 | met | schematic, biquad extracted |
 | model_cutoff | <= 2 % |  |  |  |  | not measured |  |
 | im3 | <= -50 dBc (stretch) |  |  |  |  | not measured |  |
 | counter_bench | <= 0 |  |  |  |  | not measured |  |
@@ -90,8 +90,8 @@ The figures come from `signoff run signoff/sitka.toml at commit 749adcd`, each t
 | startup_settle | <= 1 % |  |  |  |  | not measured |  |
 | wake_test_count | <= 1 |  |  |  |  | not measured |  |
 | retrim_count | <= 1 |  |  |  |  | not measured |  |
-| g4_start_margin | >= 1.5 | 1.875 | 1.383 | 1.309 | 3.464 | missed | schematic, biquad extracted |
-| test_amplitude | >= 150 mV, <= 300 mV | 238.1 | 211.6 | 157.3 | 282.9 | met | schematic, biquad extracted |
+| g4_start_margin | >= 1.5 | 2.301 | 1.686 | 1.557 | 2.812 | met | schematic, biquad extracted |
+| test_amplitude | >= 150 mV, <= 300 mV | 288.4 | 293.3 | 206.3 | 293.6 | met | schematic, biquad extracted |
 | trim_code_margin | >= 3, <= 28 |  |  |  |  | not measured |  |
 | trim_transients | <= 3 |  |  |  |  | not measured |  |
 <!-- end of results -->
