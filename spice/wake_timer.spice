@@ -6,7 +6,7 @@
 * Each pulse ends when a VBP mirror current has ramped a cap_cmim up to an
 * inverter threshold. PREN ends first, on the X ramp, which includes the
 * time VBP takes to settle after PD falls. The Z ramp starts when PREN
-* falls and ends PRE, so the filter has a lead of its own to settle before
+* falls and ends PRE, so the filter has time of its own to settle before
 * the coupled gates are released. The PRE4 ramp is parked at VDDA in
 * power-down, so a wake-up with TEST low gives no PRE4 pulse.
 *
@@ -95,7 +95,7 @@ XRSX  rampx PD   VSS  VSS  sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.6
 * The ramp is held at VSS in power-down and while PREN is high. The mirror
 * gate has settled by the time PREN falls, so the time from PREN to PRE is the ramp alone.
 XMRZ  rampz vbpf VDDA VDDA sg13_hv_pmos w=2u   l=2u ng=2 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* 1.21 pF, a lead of 0.70 us at fast_hot and 0.75 us at slow_cold
+* 1.21 pF, PREN to PRE 0.70 us at fast_hot and 0.75 us at slow_cold
 * The LP common mode overshoots after PREN and was still moving 0.5 us later,
 * and the coupling capacitors store whatever it has left to move when PRE
 * ends.

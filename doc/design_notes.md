@@ -64,7 +64,7 @@ The first extracted biquad gave 7.6 MHz at code 12 (biquad_f0, typical), against
 
 ## 16 The wake-up was read against a value still moving
 
-The wake bench took its final value 10 us after PD fell, but an error stored on the coupled gates recovers through R_B C_C (about 18 us at slow_cold), so the response was still drifting there. Read against the awake operating point, which is solved from hints at the end of the same transient, the response at 2 us was 1.31% off at slow_cold rather than the 0.5% printed. PREN ended only 0.27 us before PRE, and when the coupled gates were released the node common modes were still moving from VCM to the CMFB's own level. The coupling capacitors stored that step. The wake timer now ends PRE on a second ramp that starts when PREN falls, which gives a lead of 0.4 to 0.55 us, and PREN ends earlier on a smaller first ramp. At slow_cold the response at 2 us is then 0.09% from the settled point.
+The wake bench took its final value 10 us after PD fell, but an error stored on the coupled gates recovers through R_B C_C (about 18 us at slow_cold), so the response was still drifting there. Read against the awake operating point, which is solved from hints at the end of the same transient, the response at 2 us was 1.31% off at slow_cold rather than the 0.5% printed. PREN ended only 0.27 us before PRE, and when the coupled gates were released the node common modes were still moving from VCM to the CMFB's own level. The coupling capacitors stored that step. The wake timer now ends PRE on a second ramp that starts when PREN falls, which gives 0.4 to 0.55 us between them, and PREN ends earlier on a smaller first ramp. At slow_cold the response at 2 us is then 0.09% from the settled point.
 
 The release of PRE itself still left an error. The precharge switches threw their charge onto VBC as they opened, and the coupled gates kept part of it. The response at 2 us was then 0.45% off at typical and 1.09% at fast_hot on the schematic, and a trial with 9.6 pF from VBC to VDDA brought fast_hot to 0.64%. Note 20 gives the trial with narrower switches, which cured the kick, and the common-mode step at the release that it uncovered at slow_cold.
 
@@ -231,9 +231,9 @@ MFB at 2.4u (about 3 uA) with MF at 0.72u, MN2 at 19.3u and R_D2 at 23.9u (a rat
 
 ### 21.8 Open
 
-With the 4 uA step the ring at typical sits within 3% of the cutoff, but at fast_hot it is still about 10% below it with either step, as in attempt C. The slew is gone at both corners, so the rest is the normal-mode Q and the real pole at fast_hot described in 21.3. In the cell alone the small-signal lag is about 2 deg larger at fast_hot than at typical, worth about 4.6% of the cutoff by the rule of 21.1. C_S moves every corner alike, so a lead that grows toward fast_hot, or a lag that shrinks there, is still needed, and the terms outside the cell (G4's drawn wiring, the B pairs' coupled-gate wiring and the share of C1 that follows the capacitor corner) were not measured apart.
+With the 4 uA step the ring at typical sits within 3% of the cutoff, but at fast_hot it is still about 10% below it with either step, as in attempt C. The slew is gone at both corners, so the rest is the normal-mode Q and the real pole at fast_hot described in 21.3. In the cell alone the small-signal lag is about 2 deg larger at fast_hot than at typical, worth about 4.6% of the cutoff by the rule of 21.1. C_S moves every corner alike, so a phase advance that grows toward fast_hot, or a lag that shrinks there, is still needed, and the terms outside the cell (G4's drawn wiring, the B pairs' coupled-gate wiring and the share of C1 that follows the capacitor corner) were not measured apart.
 
-The lead of C_S damps the test-mode loop on its own. At typical the start margin is 1.67 against the row's 1.5, and the cell at slow_cold leads more (-1.38 deg), so the slow corners of biquad_margin must be run. The bench's G4-off measure finds no crossing once the decay is this strong, so its row gives no figure at typical until the measure reads the decay against the LP offset or from peaks.
+The phase advance of C_S damps the test-mode loop on its own. At typical the start margin is 1.67 against the row's 1.5, and the cell at slow_cold advances more (-1.38 deg), so the slow corners of biquad_margin must be run. The bench's G4-off measure finds no crossing once the decay is this strong, so its row gives no figure at typical until the measure reads the decay against the LP offset or from peaks.
 
 The whole trim law (span and steps over all 32 codes), the trim bench's counts, wake, cmfb, pd and cell_thd were not run on either step.
 
@@ -404,7 +404,7 @@ With the biquad extracted, G4's test-mode conductance was 1.32 times the LP loss
 
 ### 28.1 Cause
 
-In test mode PRE4 holds G4's coupled gates at VBCT and its coupling plates sit on VCM, so each MC is a fixed source and G4 is a plain follower pair. Its Gm is 0.96/(R_S + 2/gm1), where 0.96 is the MN2 ratio and gm1 is the follower's transconductance at the VBCT current of 10 uA. At slow_hot R_S is about 3.6 kohm and 2/gm1 about 14 kohm, so the follower current sets the Gm, and 1.5 times the current gives only 1.25 times the Gm. The losses do not depend on G4's bias. They are the 25 uS of the load, the loop's own damping (the lead of C_S, largest at the slow corners) and the limiter. The table below divides G4's Gm (slope of the DC transfer of one schematic cell biased as G4 in test mode) by the margin to give the losses.
+In test mode PRE4 holds G4's coupled gates at VBCT and its coupling plates sit on VCM, so each MC is a fixed source and G4 is a plain follower pair. Its Gm is 0.96/(R_S + 2/gm1), where 0.96 is the MN2 ratio and gm1 is the follower's transconductance at the VBCT current of 10 uA. At slow_hot R_S is about 3.6 kohm and 2/gm1 about 14 kohm, so the follower current sets the Gm, and 1.5 times the current gives only 1.25 times the Gm. The losses do not depend on G4's bias. They are the 25 uS of the load, the loop's own damping (the phase advance of C_S, largest at the slow corners) and the limiter. The table below divides G4's Gm (slope of the DC transfer of one schematic cell biased as G4 in test mode) by the margin to give the losses.
 
 | Corner | G4 Gm at 10 uA | G4 Gm at 15 uA | Margin at 10 uA | LP losses |
 |---|---|---|---|---|
@@ -473,7 +473,7 @@ The hv PMOS has 6.95 nm of gate oxide, about 5.0 fF/um2. At fast_hot VBC sits ne
 
 A staged release would hold each gate through a narrow switch for 100 to 300 ns after the wide switches open. The narrow switch alone then sets the last kick, and the gate's tracking of VBC in the meantime. A 2u switch is about 6.9 kohm at slow_cold and a gate carries 3.4 to 3.7 pF (C_C, MC and MR, wiring), so the gate follows VBC with a time constant of 24 ns. The wide switch adds nothing to this. At wake-up the gates come down from VDDA at the rate of the VBC buffer's 150 uA sink (about 45 pC in 0.3 us), whatever the switch width. A single 2u switch released later is therefore the staged release without its first stage, and it needs no second release signal, no new drawn device and no change in test mode, where note 20 found that the 2u switch holds G4 as well as the 20u one.
 
-The later release comes from the Z ramp of the wake timer, which charges cap_cmim with 2.5 uA from the VBP mirror up to an inverter threshold near 0.45 VDDA. IREF is fixed, so the lead follows the capacitor corner and the supply, as the existing leads do. 0.45 pF more (1.21 pF in all) adds 0.24 us at 3.0 V and 0.29 us at 3.6 V before the capacitor corner. A gate held through 24 ns lags a plate that still moves at dV/dt by 24 ns times dV/dt, so LP must be nearly still when PRE ends. At fast_hot LP was still rising at 0.09 V/us 0.7 us after PREN, which left the gates coupled to BP and LP 0.7 to 2.5 mV above VBC just before the release.
+The later release comes from the Z ramp of the wake timer, which charges cap_cmim with 2.5 uA from the VBP mirror up to an inverter threshold near 0.45 VDDA. IREF is fixed, so the interval from PREN to PRE follows the capacitor corner and the supply, as the other intervals of the timer do. 0.45 pF more (1.21 pF in all) adds 0.24 us at 3.0 V and 0.29 us at 3.6 V before the capacitor corner. A gate held through 24 ns lags a plate that still moves at dV/dt by 24 ns times dV/dt, so LP must be nearly still when PRE ends. At fast_hot LP was still rising at 0.09 V/us 0.7 us after PREN, which left the gates coupled to BP and LP 0.7 to 2.5 mV above VBC just before the release.
 
 ### 30.2 Attempts
 
@@ -535,7 +535,7 @@ The runs below were made with `signoff sim signoff/sitka.toml BENCH --corner COR
 | test_amplitude, slow_hot (biquad_margin) | 157.0 mV (af57e38) | 159.2 mV | 148.6 mV |
 | test-mode frequency, slow_hot (biquad_margin) | 8.23 MHz (af57e38) | 8.33 MHz | 8.52 MHz |
 
-The power bench reads 2.9 to 3.9 us after PD falls, where the coupled gates still hold what the release left on them, and gates that sit below VBC draw more current in MC and its replica. The awake operating point draws 6.44 mW (note 20). The wake timer's own bench (benches/blocks/wake_timer_tran.sp with the typical header, plain ngspice) gives a PRE width of 1.44 us and a lead of 0.75 us at typical. In the filter PRE ends 1.31 us after PD falls at fast_hot and 1.70 us at slow_cold, later than the 1.0 to 1.3 us of the architecture. ARM waits for PRE, so a wake straight into test mode starts its count about 0.3 us later.
+The power bench reads 2.9 to 3.9 us after PD falls, where the coupled gates still hold what the release left on them, and gates that sit below VBC draw more current in MC and its replica. The awake operating point draws 6.44 mW (note 20). The wake timer's own bench (benches/blocks/wake_timer_tran.sp with the typical header, plain ngspice) gives a PRE width of 1.44 us with PREN ending 0.75 us before PRE at typical. In the filter PRE ends 1.31 us after PD falls at fast_hot and 1.70 us at slow_cold, later than the 1.0 to 1.3 us of the architecture. ARM waits for PRE, so a wake straight into test mode starts its count about 0.3 us later.
 
 Attempt 3 lowered the limited test-mode amplitude at slow_hot to 148.6 mV, below the 150 mV of test_amplitude, and raised the ring's frequency by 3.5%. Its track order moves every other track of a gm_cell channel and raises the B pairs' share of C_C from 0.85 to 0.90, which changes the cells' compensation, so it was reverted and attempt 2 is the design. Shortening only the risers of the gates beside the drive nets, or drawing the dummy with one gate-net riser, is the next step for fast_hot, and it must be checked with biquad_margin, thd and trimrange.
 
@@ -556,7 +556,7 @@ Every search took three transients or fewer and ended at least four codes from e
 
 The prediction from code 12 falls one code short at every corner (at slow_hot it predicts 5 and 4 and counts 137 and 134, not 128), because the ring moves by less than sqrt(C2 C3) with the code. The search then picks the nearest of its three counts, which was within 6 counts of the target at every corner.
 
-The ring follows the biquad's natural frequency, while the third-order -3 dB point lies above it by an amount that grows with the Q, and the Q is raised by the cells' excess phase (note 21.3). That lag is about 2 deg larger per cell at fast_hot than at typical (note 21.8), which accounts for most of the 13.6%. With the mirror's slew removed (note 21.7) the amplitude no longer sets the error: slow_hot rings at the smallest amplitude and is not the best corner. Tracking within 3% at every corner needs the cells' excess phase held within about 1 deg over the corners, for example by a lead in series with the integrating capacitors that tracks the cells' lag, and this was not built. The three attempts on the mirror are recorded in note 21.2 to 21.7.
+The ring follows the biquad's natural frequency, while the third-order -3 dB point lies above it by an amount that grows with the Q, and the Q is raised by the cells' excess phase (note 21.3). That lag is about 2 deg larger per cell at fast_hot than at typical (note 21.8), which accounts for most of the 13.6%. With the mirror's slew removed (note 21.7) the amplitude no longer sets the error: slow_hot rings at the smallest amplitude and is not the best corner. Tracking within 3% at every corner needs the cells' excess phase held within about 1 deg over the corners, for example by a resistor in series with the integrating capacitors whose phase advance tracks the cells' lag, and this was not built. The three attempts on the mirror are recorded in note 21.2 to 21.7.
 
 These runs were made before the test-mode changes of note 28, which raise the ring's amplitude at typical from 226 to about 286 mV and moved the ring frequency of the biquad alone by under 0.5% at the slow corners. The trim and retrim benches were not run again after them.
 
