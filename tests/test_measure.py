@@ -152,7 +152,6 @@ def test_trim_law_spans_and_sign():
 # Loop gain
 # ----------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
 def test_tian_two_pole_loop(tmp_path):
     # 1000 / ((1 + s 1us)(1 + s 10ns)): 18.15 deg at 49.09 MHz by hand
     shutil.copy(os.path.join(CASES, "loop_known.sp"), tmp_path)

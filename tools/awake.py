@@ -8,6 +8,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_probe  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import RunError  # noqa: E402
@@ -95,8 +96,36 @@ def bench_circuit(name):
     return spicerun.split_control(text)
 
 
+def cut_loops(folder, circuit, netlist):
+    """The circuit and netlist with the common-mode loops cut for their probes.
+
+    The probed copies of the handed-over netlist (the biquad) and of
+    sitka_lpf are written to folder, and the circuit includes the latter.
+    """
+    filter_file = f".include {spicerun.ROOT}/spice/sitka_lpf.spice"
+    if filter_file not in circuit:
+        raise RunError("the loop bench does not include sitka_lpf")
+    with open(netlist) as handle:
+        cells, _ = loop_probe.cut_loops(handle.read(), ("bp", "lp"))
+    with open(os.path.join(spicerun.ROOT, "spice", "sitka_lpf.spice")) as handle:
+        top, _ = loop_probe.cut_loops(handle.read(), ("n1",))
+    probed_cells = os.path.join(folder, "cells_probed.spice")
+    probed_top = os.path.join(folder, "sitka_lpf_probed.spice")
+    with open(probed_cells, "w") as handle:
+        handle.write(cells)
+    with open(probed_top, "w") as handle:
+        handle.write(top)
+    return circuit.replace(filter_file, f".include {probed_top}"), probed_cells
+
+
+# Benches whose loops are cut for a probe
+PROBED = ("cmfb",)
+
+
 def run_bench(name, folder, header, netlist):
     circuit, control = bench_circuit(name)
+    if name in PROBED:
+        circuit, netlist = cut_loops(folder, circuit, netlist)
     spicerun.run(folder, "startup.sp", startup_deck(name, circuit, header, netlist))
     hints = write_hints(folder)
     lines = spicerun.run(folder, "awake.sp", awake_deck(name, circuit, control, header, netlist, hints))

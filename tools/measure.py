@@ -313,15 +313,20 @@ def startup_figures(folder, ramp=2e-6, wake=21e-6):
 
 
 def cmfb_figures(folder):
+    """Margin, unity-gain frequency and DC gain of each common-mode loop.
+
+    Each loop has its own pair of runs, with v(x) on the CMFB side of the
+    cut as x and the probe current as probe.
+    """
     figures = {}
     for node in ("n1", "bp", "lp"):
         voltage_run = read_table(os.path.join(folder, f"cmfb_{node}_v.txt"))
         current_run = read_table(os.path.join(folder, f"cmfb_{node}_i.txt"))
         frequency = np.real(column(voltage_run, "frequency"))
-        index = {"n1": 1, "bp": 2, "lp": 3}[node]
-        node_v, probe_i = f"v(x{index})", f"i(vprobe{index})"
-        loop = tian_loop_gain(column(voltage_run, node_v), column(voltage_run, probe_i),
-                              column(current_run, node_v), column(current_run, probe_i))
+        if not np.array_equal(frequency, np.real(column(current_run, "frequency"))):
+            raise MeasureError(f"the two runs of the {node} loop have different frequencies")
+        loop = tian_loop_gain(column(voltage_run, "x"), column(voltage_run, "probe"),
+                              column(current_run, "x"), column(current_run, "probe"))
         margin, unity = phase_margin(frequency, loop)
         figures[f"pm_{node}_deg"] = margin
         figures[f"ugf_{node}_mhz"] = unity / 1e6
