@@ -272,3 +272,24 @@ biquad, with the other runs that each row names.
      - Already handled. The level shifter switched at every crossing and
        fell within 4.23 ns, with no change
 
+
+4 Findings on the drawn biquad
+==============================
+
+The cmfb bench, run inside the whole filter with the biquad extracted, found
+one further fault. Its state is from the CI run at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Fix carried
+     - Shown by
+     - State
+   * - D1
+     - The BP CMFB sits under G2 with short CMC tracks, and R_DEG is 85u
+       on BP and 54u on LP (design note 32).
+     - cmfb bench (``cmfb_bp_margin``)
+     - Fixed. BP now has at least 50.7 deg, against 23.8 on the old
+       drawing.

@@ -332,14 +332,18 @@ class Block:
     def mos_width(groups):
         return sum(0.9 + Block.part_width(parts, GAP_MOS) for _, parts, *_ in groups) + GAP_WELL * (len(groups) - 1)
 
-    def mos_row(self, kind, *segments):
+    def mos_row(self, kind, *segments, lead=None):
         """segments: lists of groups (well net, [parts][, mirrored]); a tie runs under every group,
-        with its pin at the left end, or at the right end of a mirrored group."""
+        with its pin at the left end, or at the right end of a mirrored group. A lead segment sits
+        at the row's left end, ahead of the segments that the axes place."""
         cell, pins = self.cell, []
         tie_y, active_y = self.y, self.y + 1.7
         row_low, row_high = None, None
         top = 0.0
-        starts = self.starts([self.mos_width(groups) for groups in segments], GAP_WELL, 0.0)
+        first = self.mos_width(lead) + GAP_WELL if lead else 0.0
+        starts = self.starts([self.mos_width(groups) for groups in segments], GAP_WELL, first)
+        if lead:
+            segments, starts = (lead,) + segments, [0.0] + starts
         for x, groups in zip(starts, segments):
             for well, parts, *mirrored in groups:
                 start = x
@@ -652,8 +656,10 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
                           (0.9, GAP_CAP, [block.part_width(parts, GAP_CAP) for parts in caps])])
 
     # rows
+    # The CMC sinks lead the NMOS row, next to the block's spine, so the
+    # CMFB's high-impedance output carries a short track.
     block.mos_row("p", *pmos, [(VDDA, logic_p + control_p)])
-    block.mos_row("n", *nmos, [(VSS, logic_n + control_n)])
+    block.mos_row("n", *nmos, [(VSS, logic_n)], lead=[(VSS, control_n)])
     block.part_row(GAP_RES, *res)
     block.part_row(GAP_CAP, *caps)
     return block
@@ -674,29 +680,37 @@ CMFB = {
 }
 
 
-def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN):
+def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN, rdeg=CMFB["rdeg"], cmc_first=False):
     n = lambda net: f"{name}.{net}"
-    size = lambda key: CMFB[key]
+    size = lambda key: rdeg if key == "rdeg" else CMFB[key]
     block = Block(name)
     s1, s2, mo, vpb, enb = n("s1"), n("s2"), n("mo"), n("vpb"), n("enb")
 
-    block.mos_row("p", [
-        (VDDA, [mos("p", size("invp"), enb, EN, VDDA), mos("p", size("off"), vpb, EN, VDDA),
-                mos("p", size("mpb"), vpb, vpb, VDDA), mos("p", size("mt"), s1, vpb, VDDA),
-                mos("p", size("mt"), s2, vpb, VDDA), mos("p", size("mb"), CMC, VCM, s1),
-                mos("p", size("mo"), mo, vpb, VDDA)]),
-        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1)]),
-        (s2, [mos("p", size("half"), CMC, VCM, s2), mos("p", size("half"), CMC, VCM, s2)]),
-        (s1, [mos("p", size("half"), n("d1"), n("sense"), s1)]),
-        (mo, [mos("p", size("moc"), CMC, CMC, mo)]),
-    ])
-    block.mos_row("n", [(VSS, [
-        mos("n", size("invn"), enb, EN, VSS), mos("n", size("mnb"), vpb, VBN, VSS),
-        mos("n", size("mn1"), n("d1"), n("d1"), VSS), mos("n", size("mn1"), CMC, n("d1"), VSS),
-        mos("n", size("md"), CMC, CMC, VSS), mos("n", size("clc"), CMC, enb, VSS),
-        mos("n", size("clp"), OUTP, enb, VSS), mos("n", size("clp"), OUTN, enb, VSS),
-        mos("n", size("keep"), s1, enb, VSS), mos("n", size("keep"), n("d1"), enb, VSS),
-        mos("n", size("keep"), mo, enb, VSS)])])
+    # devices
+    invp, invn = mos("p", size("invp"), enb, EN, VDDA), mos("n", size("invn"), enb, EN, VSS)
+    off, mpb = mos("p", size("off"), vpb, EN, VDDA), mos("p", size("mpb"), vpb, vpb, VDDA)
+    mnb = mos("n", size("mnb"), vpb, VBN, VSS)
+    tails = [mos("p", size("mt"), s1, vpb, VDDA), mos("p", size("mt"), s2, vpb, VDDA)]
+    boost, source = mos("p", size("mb"), CMC, VCM, s1), mos("p", size("mo"), mo, vpb, VDDA)
+    pair = [(s1, [mos("p", size("half"), n("d1"), n("sense"), s1)]),
+            (s2, [mos("p", size("half"), CMC, VCM, s2), mos("p", size("half"), CMC, VCM, s2)]),
+            (s1, [mos("p", size("half"), n("d1"), n("sense"), s1)])]
+    shift = (mo, [mos("p", size("moc"), CMC, CMC, mo)])
+    mirror, mirror_out = mos("n", size("mn1"), n("d1"), n("d1"), VSS), mos("n", size("mn1"), CMC, n("d1"), VSS)
+    diode, clamp = mos("n", size("md"), CMC, CMC, VSS), mos("n", size("clc"), CMC, enb, VSS)
+    keepers = [mos("n", size("clp"), OUTP, enb, VSS), mos("n", size("clp"), OUTN, enb, VSS),
+               mos("n", size("keep"), s1, enb, VSS), mos("n", size("keep"), n("d1"), enb, VSS),
+               mos("n", size("keep"), mo, enb, VSS)]
+
+    # rows
+    # With cmc_first, every device on CMC leads its row, next to the block's
+    # spine, so the high-impedance output carries short tracks.
+    if cmc_first:
+        block.mos_row("p", [shift, *pair, (VDDA, [boost, *tails, mpb, off, invp, source])])
+        block.mos_row("n", [(VSS, [diode, clamp, mirror_out, mirror, invn, mnb, *keepers])])
+    else:
+        block.mos_row("p", [(VDDA, [invp, off, mpb, *tails, boost, source]), *pair, shift])
+        block.mos_row("n", [(VSS, [invn, mnb, mirror, mirror_out, diode, clamp, *keepers])])
 
     # sense chains, P and N interleaved
     chain_p = [OUTP, n("sp1"), n("sp2"), n("sp3"), n("sense")]
@@ -857,13 +871,17 @@ def biquad():
                  "VCM", "VCM", "VCP", "VCN", "VBP", "VSS")
     g4 = gm_cell("g4", "VDDA", "VSS", "VCM", "VCM", "g4p", "g4n", "LPP", "LPN", "cmc_lp", "vbc4", "VSS", "PDB", "PREG4",
                  "g4cp", "g4cn", "VCP", "VCN", "VBP", "VSS")
-    cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN")
-    cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN")
+    # R_DEG of each loop as in the netlist. Only the BP CMFB draws its CMC
+    # devices first: the shorter cmc_lp that the same order gives lowered G4's
+    # start margin at slow_hot.
+    cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN", (0.5, 85), True)
+    cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN", (0.5, 54), False)
     c2 = cap_array("c2", array_parameters("XC2"), "BPP", "BPN", T, "VSS")
     c3 = cap_array("c3", array_parameters("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
-    return assemble("biquad", [[g2, g3, g4], [sw, c2, cmbp, c3, cmlp]], PORTS, "VSS")
+    # The BP CMFB sits under G2, whose sinks it drives.
+    return assemble("biquad", [[g2, cmbp, g3, g4], [sw, c2, c3, cmlp]], PORTS, "VSS")
 
 
 # ----------------------------------------------------------------------------

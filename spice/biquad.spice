@@ -19,8 +19,14 @@ XG4 VDDA VSS VCM VCM g4p g4n LPP LPN cmc_lp vbc4 VSS PDB PREG4 g4cp g4cn VCP VCN
 * ----------------------------------------------------------------------------
 * Common-mode loops
 * ----------------------------------------------------------------------------
-XCMBP VDDA VSS BPP BPN VCM cmc_bp PDB VBN cmfb
-XCMLP VDDA VSS LPP LPN VCM cmc_lp PDB VBN cmfb
+* G2's sinks and the drawn cmc_bp load the high-impedance CMC with a pole near
+* the BP loop's unity-gain frequency, so the BP loop is slowed by the longer
+* R_DEG. LP's loop gain is only about 11 dB, held down by the output load, and
+* its common-mode error moves the limiter's onset, so its R_DEG is short for
+* G4's start margin at slow_hot and long enough to keep the test amplitude
+* under 300 mV at slow_cold.
+XCMBP VDDA VSS BPP BPN VCM cmc_bp PDB VBN cmfb ldeg=85u
+XCMLP VDDA VSS LPP LPN VCM cmc_lp PDB VBN cmfb ldeg=54u
 
 * ----------------------------------------------------------------------------
 * Integrating capacitors

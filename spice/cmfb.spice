@@ -5,10 +5,10 @@
 * Diffusion rule for every MOS: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u).
 * CMC is the gate of a diode a tenth the size of one sink, fed with 1 uA at
 * balance, so the sinks' zero-error current tracks the 10 uA sources and the
-* loop needs no integrator. R_DEG sets the gain from the sense node to the
-* sinks, and so a unity-gain frequency of 1 to 2.8 MHz on every node.
+* loop needs no integrator. R_DEG (ldeg, its length) sets the gain from the
+* sense node to the sinks, and so each loop's unity-gain frequency.
 
-.subckt cmfb VDDA VSS OUTP OUTN VCM CMC EN VBN
+.subckt cmfb VDDA VSS OUTP OUTN VCM CMC EN VBN ldeg=58u
 
 * ----------------------------------------------------------------------------
 * Enable inverter
@@ -53,8 +53,8 @@ XMT2  s2  vpb VDDA VDDA sg13_hv_pmos w=8u   l=4u ng=8 as=2.72p  ad=2.72p  ps=16.
 * bulk on source to keep the pair's sources low at VCM = 1.0 V
 XM1   d1  sense s1  s1  sg13_hv_pmos w=4u   l=1u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XM2   CMC VCM   s2  s2  sg13_hv_pmos w=4u   l=1u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* R_DEG 190 kohm, about 9 uS for the pair
-XRDEG s1  s2  VSS rhigh w=0.5u l=58u b=0
+* R_DEG 190 kohm at 58u, about 9 uS for the pair
+XRDEG s1  s2  VSS rhigh w=0.5u l={ldeg} b=0
 
 * ----------------------------------------------------------------------------
 * Start-up boost

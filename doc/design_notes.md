@@ -572,3 +572,45 @@ The biquad's own damping in test mode, with G4 and the limiter held off, was rec
 | fast_hot | 0.97 (at 76 mV), 10.79 MHz | 1.03 to 1.06, 10.5 MHz | 243 mV | 10.6 MHz |
 
 At three corners the loop is damped well past the test amplitude and grows only above 0.8 V, where the cells reach full scale. At fast_hot it is barely damped while small and grows from about 240 mV, so the limiter alone holds the ring there (289 mV, note 28). The same lack of damping is the raised Q of the normal-mode response at fast_hot, which puts the cutoff 13.6% above the ring.
+
+## 32 The BP common-mode loop on the drawn biquad
+
+The cmfb bench once built its three loops from the schematic gm_cell, cmfb and cap_array with wire estimates, so the drawn wiring of the CMC nets never entered it. Measured inside the whole filter with the biquad extracted (`signoff sim signoff/sitka.toml cmfb --corner C` at ea55969), the BP loop had 37.9, 50.4, 38.2 and 23.8 deg at typical, slow_cold, slow_hot and fast_hot, against 45. LP had 69.0, 90.9, 68.7 and 47.5 deg, and N1 75.6, 82.2, 74.1 and 65.5 deg.
+
+### 32.1 Cause
+
+CMC is the gate of a 0.8u/4u diode at 1 uA, a high-impedance node. The drawn cmc_bp carried 0.28 pF of wiring (about 90 fF to PDB, 82 fF to cmc_lp and 50 fF to VSS), because the BP CMFB sat in the second column, across the block from G2, and both its CMC devices and the cells' sinks sat at the far ends of their rows. With the sinks' gates this put a pole near the loop's unity-gain frequency. cmc_lp carried 0.42 pF.
+
+### 32.2 Attempts
+
+Every figure below is from `signoff sim` on the extracted biquad, with the layout script and netlists of a working copy on ea55969 that was not committed, except the kept design, whose CI run is in the README. The test-mode figures are from the biquad_margin bench.
+
+| Attempt | cmc_bp, cmc_lp (fF) | BP, LP at fast_hot (deg) | g4_start_margin at slow_hot | test_amplitude at slow_cold (mV) | Area (mm2) |
+|---|---|---|---|---|---|
+| drawn as at ea55969, R_DEG 58u | 282, 418 | 23.8, 47.5 | 1.557 | 293.3 | 0.711 |
+| 1: sinks and CMC devices first, both CMFBs in the cells' column | 53, 88 | 45.9, 62.5 | 1.476 | 292.6 | 0.921 |
+| 2: as 1, R_DEG 75u, 85u, 95u in every CMFB | 53, 88 | 48.9 to 52.0, 69.0 to 76.1 | 1.36, 1.30, 1.24 | | 0.921 |
+| 3: as 1, R_DEG 85u on BP alone | 53, 88 | | 1.474 | | 0.921 |
+| 4: as 1, R_DEG 85u on LP alone | 53, 88 | | 1.302 | | 0.921 |
+| 5: as 1, G4's test current 10% higher | 53, 88 | | 1.545 | 311.0 | 0.921 |
+| 6: as 1, R_DEG 85u on BP and 50u on LP | 53, 88 | 50.5, 59.1 | 1.533 | 301.9 | 0.921 |
+| 7: BP CMFB under G2 with its CMC devices first, LP CMFB kept, R_DEG 85u and 58u | 53, 358 | | 1.499 | 291.6 | 0.768 |
+| 8: as 7, both CMFBs CMC first | 53, 335 | | 1.478 | 291.8 | 0.768 |
+| 9: as 8, R_DEG 85u and 52u | 53, 335 | | 1.528 | 298.8 | 0.768 |
+| 10: as 7, R_DEG 85u and 51u | 53, 358 | | 1.572 | 299.8 | 0.768 |
+| kept: as 7, R_DEG 85u and 54u | 53, 358 | 50.7, 48.9 | 1.539 | 296.2 | 0.768 |
+
+With cmc_bp's remaining 53 fF removed from the netlist of attempt 1, the BP loop still had only 52.9 deg at fast_hot, so the drawing alone cannot give a fair margin and the BP loop must also run slower. A CMFB that copies the sinks at one fifth instead of one tenth (XMD 1.6u, XMO 2u, R_DEG 24u) reached about 55 deg, but it halves the largest sink current to about 90 uA, which no longer pulls a node down from VDDA against the replica (cmfb_startup block bench, which needs more than 150 uA), so it was not built.
+
+Attempts 2 to 6 show that the loops are not alike. A longer R_DEG on BP alone leaves G4's start margin where it was, while on LP alone it costs 0.17. LP is held by the output load, so its loop gain is only 9 to 14 dB and its common mode sits 43 to 60 mV below VCM in test mode at slow_hot (read in a copy of the biquad_margin bench that printed LP's common mode). The limiter's onset follows VCM, not LP's common mode, so that error sets how hard the limiter loads the ring while it is small, and the start margin and the amplitude move together with it. Drawing the LP CMFB with its CMC devices first also cost 0.02 of start margin (attempt 8 against 7), and the drawing of ea55969 had 0.06 more than attempt 7. Neither step was traced further. The LP CMFB therefore keeps its place and its order, and its R_DEG of 54u keeps the slow_cold amplitude 3.8 mV under 300 mV, where 51u left 0.2 mV. The BP loop's R_DEG is 85u, where it runs at 1.85 MHz at fast_hot. The CMC sinks now lead the NMOS row of every cell, next to the cell's spine, which shortens each CMC track inside the cells.
+
+The kept design reads, from `signoff sim signoff/sitka.toml cmfb` and `biquad_margin` at the four corners on the same working copy:
+
+| Corner | BP (deg, MHz) | LP (deg, MHz) | N1 (deg, MHz) | g4_start_margin | test_amplitude (mV) |
+|---|---|---|---|---|---|
+| typical | 59.9, 1.28 | 69.8, 1.39 | 75.6, 1.43 | 2.147 | 285.1 |
+| slow_cold | 66.1, 0.92 | 90.5, 0.98 | 82.2, 1.02 | 1.679 | 296.2 |
+| slow_hot | 60.3, 1.20 | 69.0, 1.21 | 74.1, 1.30 | 1.539 | 208.2 |
+| fast_hot | 50.7, 1.85 | 48.9, 1.91 | 65.5, 2.03 | 2.481 | 287.6 |
+
+The biquad grows from 0.711 to 0.768 mm2, because G2's column now holds the BP CMFB. Noise at slow_hot is unchanged at 34.97 nV/rtHz. LP's margin at fast_hot (48.9 deg) and the test-mode rows keep only small margins, and the start margin and amplitude are bound together until the limiter follows LP's own common mode.
