@@ -277,7 +277,7 @@ biquad, with the other runs that each row names.
 ==============================
 
 The cmfb bench, run inside the whole filter with the biquad extracted, found
-one further fault. Its state is from the CI run at commit COMMIT.
+one further fault. Its state is from the CI run at commit 1008f61.
 
 .. list-table::
    :header-rows: 1

@@ -19,30 +19,30 @@ INP/INN ---->A  OUT-+--N1------->A  OUT-+--BP------->A  OUT-+--LP----> OUTP/OUTN
 ## 2 Results
 
 <!-- results: written by tools/results_table.py -->
-The figures come from `signoff run signoff/sitka.toml at commit 4a7c350`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending), and a figure in parentheses is at a corner that the row does not name, so it is shown and not judged.
+The figures come from `signoff run signoff/sitka.toml at commit 1008f61`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending), and a figure in parentheses is at a corner that the row does not name, so it is shown and not judged.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | cutoff_trimmed | >= 9.4 MHz, <= 10.6 MHz |  |  |  |  | not measured |  |
 | cutoff_untrimmed | reported |  |  |  |  | not measured |  |
 | osc_tracking | <= 3 % |  |  |  |  | not measured |  |
-| trim_span_down | >= 30 % | 33.92 | 34.09 | 34.91 | 33.76 | met | schematic, biquad extracted |
-| trim_span_up | >= 30 % | 31.69 | 31.89 | 33.46 | 31.32 | met | schematic, biquad extracted |
-| trim_step | <= 3 % | 2.667 | 2.729 | 2.78 | 2.689 | met | schematic, biquad extracted |
-| passband_gain | >= -1 dB, <= 1 dB | 0.1091 | 0.07656 | 0.08268 | 0.05161 | met | schematic, biquad extracted |
-| stopband | >= 24 dB | 27.17 | (29.03) | (30.49) | (25.04) | met | schematic, biquad extracted |
-| thd | <= -40 dBc | -70.18 | -68.55 | -73.06 | -69.5 | met | schematic, biquad extracted |
-| thd_mismatch | <= -40 dBc | -57.8 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
+| trim_span_down | >= 30 % | 34.01 | 34.18 | 34.99 | 33.85 | met | schematic, biquad extracted |
+| trim_span_up | >= 30 % | 31.88 | 32.07 | 33.69 | 31.49 | met | schematic, biquad extracted |
+| trim_step | <= 3 % | 2.707 | 2.741 | 2.841 | 2.688 | met | schematic, biquad extracted |
+| passband_gain | >= -1 dB, <= 1 dB | 0.1148 | 0.07621 | 0.09994 | 0.04743 | met | schematic, biquad extracted |
+| stopband | >= 24 dB | 27.03 | (28.91) | (30.33) | (24.99) | met | schematic, biquad extracted |
+| thd | <= -40 dBc | -71.42 | -68.82 | -72.33 | -74.62 | met | schematic, biquad extracted |
+| thd_mismatch | <= -40 dBc | -58.54 (5 samples) |  |  |  | met where measured | schematic, biquad extracted |
 | noise | <= 35 nV/rtHz | 30.16 |  | 34.97 |  | met | schematic, biquad extracted |
 | cell_thd | reported | -68.17 |  |  |  | reported | schematic, biquad extracted |
 | follower_thd | reported | -46.91 |  |  |  | reported | schematic, biquad extracted |
-| active_power | <= 6.5 mW | 6.473 |  |  |  | met | schematic, biquad extracted |
+| active_power | <= 6.5 mW | 6.497 |  |  |  | met | schematic, biquad extracted |
 | powerdown_current | <= 2 uA |  |  |  | 0.0788 | met | schematic, biquad extracted |
-| wake_cm | <= 10 mV | 4.736 | 0.8755 | 4.116 | 3.274 | met | schematic, biquad extracted |
-| wake_settle | <= 1 % | 0.3698 | 0.3118 | 0.2706 | 1.201 | missed | schematic, biquad extracted |
-| cmfb_n1_margin | >= 45 deg | 75.56 | 82.06 | 74.14 | 65.55 | met | schematic, biquad extracted |
-| cmfb_bp_margin | >= 45 deg | 68.82 | 73.58 | 69.6 | 61.48 | met | schematic, biquad extracted |
-| cmfb_lp_margin | >= 45 deg | 89.89 | 106.1 | 88.86 | 71.4 | met | schematic, biquad extracted |
+| wake_cm | <= 10 mV | 4.641 | 1.218 | 2.603 | 3.096 | met | schematic, biquad extracted |
+| wake_settle | <= 1 % | 0.2795 | 0.2665 | 0.1259 | 1.275 | missed | schematic, biquad extracted |
+| cmfb_n1_margin | >= 45 deg | 75.63 | 82.19 | 74.11 | 65.54 | met | schematic, biquad extracted |
+| cmfb_bp_margin | >= 45 deg | 59.92 | 66.11 | 60.27 | 50.68 | met | schematic, biquad extracted |
+| cmfb_lp_margin | >= 45 deg | 69.8 | 90.53 | 69.02 | 48.88 | met | schematic, biquad extracted |
 | model_cutoff | <= 2 % |  |  |  |  | not measured |  |
 | im3 | <= -50 dBc (stretch) |  |  |  |  | not measured |  |
 | counter_bench | <= 0 |  |  |  |  | not measured |  |
@@ -55,8 +55,8 @@ The figures come from `signoff run signoff/sitka.toml at commit 4a7c350`, each t
 | startup_settle | <= 1 % |  |  |  |  | not measured |  |
 | wake_test_count | <= 1 |  |  |  |  | not measured |  |
 | retrim_count | <= 1 |  |  |  |  | not measured |  |
-| g4_start_margin | >= 1.5 | 2.301 | 1.686 | 1.557 | 2.812 | met | schematic, biquad extracted |
-| test_amplitude | >= 150 mV, <= 300 mV | 288.4 | 293.3 | 206.3 | 293.6 | met | schematic, biquad extracted |
+| g4_start_margin | >= 1.5 | 2.147 | 1.679 | 1.539 | 2.481 | met | schematic, biquad extracted |
+| test_amplitude | >= 150 mV, <= 300 mV | 285.1 | 296.2 | 208.2 | 287.6 | met | schematic, biquad extracted |
 | trim_code_margin | >= 3, <= 28 |  |  |  |  | not measured |  |
 | trim_transients | <= 3 |  |  |  |  | not measured |  |
 <!-- end of results -->

@@ -613,4 +613,4 @@ The kept design reads, from `signoff sim signoff/sitka.toml cmfb` and `biquad_ma
 | slow_hot | 60.3, 1.20 | 69.0, 1.21 | 74.1, 1.30 | 1.539 | 208.2 |
 | fast_hot | 50.7, 1.85 | 48.9, 1.91 | 65.5, 2.03 | 2.481 | 287.6 |
 
-The biquad grows from 0.711 to 0.768 mm2, because G2's column now holds the BP CMFB. Noise at slow_hot is unchanged at 34.97 nV/rtHz. LP's margin at fast_hot (48.9 deg) and the test-mode rows keep only small margins, and the start margin and amplitude are bound together until the limiter follows LP's own common mode.
+The CI run at 1008f61 gave the same figures for these rows at every corner. The biquad grows from 0.711 to 0.768 mm2, because G2's column now holds the BP CMFB. Noise at slow_hot is unchanged at 34.97 nV/rtHz. active_power reads 6.497 mW at typical, against 6.473 mW at ea55969, and is met by 3 uW. The power bench reads 2.9 to 3.9 us after PD falls, while the coupled gates still hold what the release of PRE left on them (note 30.4). A copy of the power bench run to 12.9 us on both commits reads 6.473 and 6.471 mW about 7 and 11 us after PD falls, against 6.456 and 6.460 mW at ea55969, so 11 to 17 uW of the rise stays in the awake operating point and the rest decays after the release. wake_settle at fast_hot moves from 1.20% to 1.27% and stays listed. LP's margin at fast_hot (48.9 deg) and the test-mode rows keep only small margins, and the start margin and amplitude are bound together until the limiter follows LP's own common mode.
