@@ -13,7 +13,9 @@ The design values (differential) are listed below.
 | Gm of one cell at typical | 216 uS |
 | R_S, R_C, C_C, R_B | 3.2 kohm, 1.33 kohm, 3.1 pF, 2.4 Mohm |
 | Branch current I0 | 70 uA |
-| C1, C2, C3 unit (trim law) | 68.8 fF, 55.8 fF, 71.8 fF |
+| C1, C2, C3 unit u1, u2, u3 (differential) | 69.67 fF, 56.49 fF, 72.68 fF |
+| C1, C2, C3 fixed part f1, f2, f3 | 33.33, 24.45, 17.48 units |
+| Load on LP that does not follow TRIM, C_L (differential) | 0.55 pF |
 | Output common mode | 1.0 V +/- 0.12 V (IREF x rppd) |
 
 ## 2 Pins
@@ -28,7 +30,7 @@ The pins of sitka_lpf are listed below. The counter (osc_counter) is the logic p
 | IREF | analog | 10 uA sourced into the pin, open in power-down |
 | PD, TEST, TRIM[4:0] | 1.2 V logic | power-down, test mode, capacitor trim (code 12 is nominal) |
 | COMP, ARMD | 1.2 V logic | squared oscillation and counter release, to osc_counter |
-| CLK (osc_counter) | 1.2 V logic | 40 MHz reference clock |
+| CLK (osc_counter) | 1.2 V logic | 40 MHz reference clock, running only while TEST is high |
 | COUNT[9:0], DONE, TIMEOUT (osc_counter) | 1.2 V logic | reference cycles over 32 oscillation periods, count valid, no oscillation |
 
 ## 3 Modes
@@ -37,21 +39,21 @@ PD must be high while VDDA rises. The wake timer measures its pulses with the bi
 
 In power-down the IREF path is open, every bias output sits at its off rail, N1, BP and LP are clamped to VSS and every coupled gate is held at VDDA. When PD falls the bias starts and PRE shorts every coupled gate to VBC. PREN holds N1, BP and LP at VCM until 0.70 to 0.75 us before PRE ends, so the filter has settled to its input, common mode included, when the coupling capacitors are released. PRE ends 1.31 us after PD falls at fast_hot and 1.70 us at slow_cold.
 
-In test mode G2's A pair is unbiased, G4's inputs are swapped, G4's coupling plates are parked on VCM and PRE4 holds G4's coupled gates at VBCT, so G4 is a plain reversed follower pair at 15 uA per side. A sink holds VBCT while PRE is high, so G4 is biased before the loop starts. The biquad then oscillates at its natural frequency. A limiter across LP, enabled only while TEST is high and the filter is awake, holds the amplitude between 150 and 300 mV at LP, below the loop cells' large-signal region. ARM rises when TEST is high, PD is low and PRE has ended. It steps a 20 fF cap_cmim on BP+ to start the loop, enables the comparator and releases the counter. The counter skips 16 periods and counts 40 MHz cycles over the next 32 (128 at 10 MHz), then holds COUNT and DONE until TEST falls. TIMEOUT rises if no edge arrives for 2 us. When TEST falls, PRE4 keeps G4 and G2's A pair precharged for 1 us and the VBC buffer stays on while PRE or PRE4 is high.
+In test mode G2's A pair is unbiased, G4's inputs are swapped, G4's coupling plates are parked on VCM and PRE4 holds G4's coupled gates at VBCT, so G4 is a plain reversed follower pair at 15 uA per side. A sink holds VBCT while PRE is high, so G4 is biased before the loop starts. The biquad then oscillates at its natural frequency. A limiter across LP, enabled only while TEST is high and the filter is awake, holds the amplitude between 150 and 300 mV at LP, below the loop cells' large-signal region. ARM rises when TEST is high, PD is low and PRE has ended. It steps a 20 fF cap_cmim on BP+ to start the loop, enables the comparator and releases the counter. The counter skips 16 periods and counts 40 MHz cycles over the next 32 (128 at 10 MHz), then holds COUNT and DONE until TEST falls. TIMEOUT rises if no edge arrives for 2 us. While TEST is low the counter is held in reset, but its 30 flops would still draw about 27 uW from a running CLK (0.022 to 0.023 pJ a clock each in the kit's typical Liberty view), more than the margin left below the 6.5 mW limit at typical, so CLK must be stopped then. When TEST falls, PRE4 keeps G4 and G2's A pair precharged for 1 us and the VBC buffer stays on while PRE or PRE4 is high.
 
 ## 4 Trim procedure
 
 Each rise of TEST gives exactly one count. For every count the tester lowers TEST, writes TRIM, raises TEST and reads COUNT once DONE is high. The search takes three counts.
 
 1. Count at code 12.
-2. Scale that count to every code with the trim law (the period follows the square root of C2 C3, with each array's fixed part, its unit and the 16.3-unit segment of bit 4), and take the code whose predicted count is nearest 128 and its neighbour across 128.
+2. Scale that count to every code with the trim law, and take the code whose predicted count is nearest 128 and its neighbour across 128. The count follows the period, which follows the square root of C2 C3. A code with bits b0 to b4 switches n = m (1 + 0.456 b4) + 16.3 b4 units into each array, where m = b0 + 2 b1 + 4 b2 + 8 b3, so bit 4 adds a 16.3-unit segment and 0.456 units beside each unit of bits 0 to 3. Then C2 = u2 (f2 + n) and C3 = u3 (f3 + n) + C_L, with the values of section 1. A count of 100 at code 12 predicts code 20 (neighbour 21), and a count of 160 predicts code 5 (neighbour 4).
 3. Count those two codes and keep, of the three counted codes, the one whose count is nearest 128.
 
 The shortest TEST low time is not yet established on the extracted biquad. The retrim bench (`make retrim-corners`) lowers TEST for 0.2, 1 and 3 us between two codes and compares the second count with a fresh count at that code.
 
 ## 5 Results
 
-The figures below come from the sign-off run of CI at commit 1008f61 (`signoff run signoff/sitka.toml`), with the biquad simulated from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads. No figure is from the model yet, because it is not built. The trim search, the retrim and the start-up run outside CI, and the trim figures of the last whole run (commit 8dc9587) are given in the README, section 4.
+The figures below come from the sign-off run of CI at commit 1008f61 (`signoff run signoff/sitka.toml`), with the biquad simulated from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads. No figure is from the model yet, because it is not built. The active power is drawn from VDDA and VDDD of the filter awake at code 12, with TEST low, CLK stopped and IREF supplied from outside. The trim search, the retrim and the start-up run outside CI, and the trim figures of the last whole run (commit 8dc9587) are given in the README, section 4.
 
 <!-- results: written by tools/results_table.py -->
 The figures come from `signoff run signoff/sitka.toml at commit 1008f61`, each the worst over its mismatch samples, on the netlist named in the last column. A blank cell was not measured at that corner (see signoff/pending), and a figure in parentheses is at a corner that the row does not name, so it is shown and not judged.
