@@ -288,7 +288,7 @@ one further fault. Its state is from the CI run at commit 1008f61.
      - Shown by
      - State
    * - D1
-     - The BP CMFB sits under G2 with short CMC tracks, and R_DEG is 85u
+     - The BP CMFB sits next to G2 with short CMC tracks, and R_DEG is 85u
        on BP and 54u on LP (design note 32).
      - cmfb bench (``cmfb_bp_margin``)
      - Fixed. BP now has at least 50.7 deg, against 23.8 on the old

@@ -880,7 +880,7 @@ def biquad():
     c3 = cap_array("c3", array_parameters("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
-    # The BP CMFB sits under G2, whose sinks it drives.
+    # The BP CMFB sits next to G2, whose sinks it drives.
     return assemble("biquad", [[g2, cmbp, g3, g4], [sw, c2, c3, cmlp]], PORTS, "VSS")
 
 

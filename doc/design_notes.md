@@ -594,7 +594,7 @@ Every figure below is from `signoff sim` on the extracted biquad, with the layou
 | 4: as 1, R_DEG 85u on LP alone | 53, 88 | | 1.302 | | 0.921 |
 | 5: as 1, G4's test current 10% higher | 53, 88 | | 1.545 | 311.0 | 0.921 |
 | 6: as 1, R_DEG 85u on BP and 50u on LP | 53, 88 | 50.5, 59.1 | 1.533 | 301.9 | 0.921 |
-| 7: BP CMFB under G2 with its CMC devices first, LP CMFB kept, R_DEG 85u and 58u | 53, 358 | | 1.499 | 291.6 | 0.768 |
+| 7: BP CMFB next to G2 with its CMC devices first, LP CMFB kept, R_DEG 85u and 58u | 53, 358 | | 1.499 | 291.6 | 0.768 |
 | 8: as 7, both CMFBs CMC first | 53, 335 | | 1.478 | 291.8 | 0.768 |
 | 9: as 8, R_DEG 85u and 52u | 53, 335 | | 1.528 | 298.8 | 0.768 |
 | 10: as 7, R_DEG 85u and 51u | 53, 358 | | 1.572 | 299.8 | 0.768 |
