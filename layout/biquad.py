@@ -673,16 +673,17 @@ def gm_cell(name, VDDA, VSS, INAP, INAN, INBP, INBN, OUTP, OUTN, CMC, VBC, ENA, 
 CMFB = {
     "invp":  (1, 0.5),      "invn":  (0.5, 0.5),    "rsense": (0.5, 139),
     "cf":    (5.77, 5.77),  "mnb":   (1.5, 2),      "mpb":    (4, 4, 4),
-    "mt":    (8, 4, 8),     "half":  (2, 1),        "rdeg":   (0.5, 58),
+    "mt":    (8, 4, 8),     "half":  (2, 1),
     "mb":    (1, 2),        "mn1":   (6.4, 4),      "mo":     (1, 4),
     "moc":   (1, 2),        "md":    (0.8, 4),      "off":    (1, 0.5),
     "clc":   (1, 0.5),      "clp":   (2, 0.5),      "keep":   (1, 0.5),
 }
 
 
-def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN, rdeg=CMFB["rdeg"], cmc_first=False):
+def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN, ldeg, cmc_first=False):
+    """ldeg: R_DEG's length in um, as the instance sets it in the netlist."""
     n = lambda net: f"{name}.{net}"
-    size = lambda key: rdeg if key == "rdeg" else CMFB[key]
+    size = lambda key: CMFB[key]
     block = Block(name)
     s1, s2, mo, vpb, enb = n("s1"), n("s2"), n("mo"), n("vpb"), n("enb")
 
@@ -719,7 +720,7 @@ def cmfb(name, VDDA, VSS, OUTP, OUTN, VCM, CMC, EN, VBN, rdeg=CMFB["rdeg"], cmc_
     for k in range(4):
         parts += [resistor("rhigh", size("rsense"), chain_p[k], chain_p[k + 1]),
                   resistor("rhigh", size("rsense"), chain_n[k], chain_n[k + 1])]
-    parts.insert(4, resistor("rhigh", size("rdeg"), s1, s2))
+    parts.insert(4, resistor("rhigh", (0.5, ldeg), s1, s2))     # R_DEG, 0.5u wide as in cmfb
     block.part_row(GAP_RES, parts)
     block.part_row(GAP_CAP, [mim(size("cf"), OUTP, n("sense")), mim(size("cf"), OUTN, n("sense"))])
     return block
@@ -741,20 +742,31 @@ def spice_number(text):
     return float(match[1]) * scale[match[2]]
 
 
-def array_parameters(name):
+def instance_parameters(name, subckt="cap_array"):
     """The instance's parameters as written in biquad.spice, in their order."""
     text = open(os.path.join(ROOT, "spice", "biquad.spice")).read()
-    match = re.search(rf"^{name}\s.*?\bcap_array\s+(.*)$", text, re.M | re.I)
+    match = re.search(rf"^{name}\s.*?\b{subckt}\b(.*)$", text, re.M | re.I)
     return dict(re.findall(r"(\w+)=(\S+)", match[1]))
+
+
+def subckt_values(subckt, parameters):
+    """The subcircuit's defaults from its own file, then the instance's parameters, as numbers."""
+    text = open(os.path.join(ROOT, "spice", f"{subckt}.spice")).read()
+    header = re.search(rf"^\.subckt\s+{subckt}\s+(.*(?:\n\+.*)*)", text, re.M | re.I)[1]
+    values = dict(re.findall(r"(\w+)=(\S+)", header))
+    values.update(parameters)
+    return {key: spice_number(value) for key, value in values.items()}
 
 
 def array_values(parameters):
     """unit, fixed and the residues: cap_array's defaults, then the instance's own."""
-    text = open(os.path.join(ROOT, "spice", "cap_array.spice")).read()
-    header = re.search(r"^\.subckt\s+cap_array\s+(.*(?:\n\+.*)*)", text, re.M | re.I)[1]
-    values = dict(re.findall(r"(\w+)=(\S+)", header))
-    values.update(parameters)
-    return {key: spice_number(value) for key, value in values.items()}
+    return subckt_values("cap_array", parameters)
+
+
+def cmfb_ldeg(name):
+    """R_DEG's length in um of a CMFB instance: cmfb's default, or the instance's own."""
+    length = round(subckt_values("cmfb", instance_parameters(name, "cmfb"))["ldeg"] * 1e6, 3)
+    return int(length) if length.is_integer() else length
 
 
 def array_sides(values):
@@ -871,13 +883,13 @@ def biquad():
                  "VCM", "VCM", "VCP", "VCN", "VBP", "VSS")
     g4 = gm_cell("g4", "VDDA", "VSS", "VCM", "VCM", "g4p", "g4n", "LPP", "LPN", "cmc_lp", "vbc4", "VSS", "PDB", "PREG4",
                  "g4cp", "g4cn", "VCP", "VCN", "VBP", "VSS")
-    # R_DEG of each loop as in the netlist. Only the BP CMFB draws its CMC
-    # devices first: the shorter cmc_lp that the same order gives lowered G4's
-    # start margin at slow_hot.
-    cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN", (0.5, 85), True)
-    cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN", (0.5, 54), False)
-    c2 = cap_array("c2", array_parameters("XC2"), "BPP", "BPN", T, "VSS")
-    c3 = cap_array("c3", array_parameters("XC3"), "LPP", "LPN", T, "VSS")
+    # Only the BP CMFB draws its CMC devices first: the shorter cmc_lp that the
+    # same order gives lowered G4's start margin at slow_hot.
+    cmbp = cmfb("cmbp", "VDDA", "VSS", "BPP", "BPN", "VCM", "cmc_bp", "PDB", "VBN", cmfb_ldeg("XCMBP"),
+                cmc_first=True)
+    cmlp = cmfb("cmlp", "VDDA", "VSS", "LPP", "LPN", "VCM", "cmc_lp", "PDB", "VBN", cmfb_ldeg("XCMLP"))
+    c2 = cap_array("c2", instance_parameters("XC2"), "BPP", "BPN", T, "VSS")
+    c3 = cap_array("c3", instance_parameters("XC3"), "LPP", "LPN", T, "VSS")
     sw = switches("sw", "VDDA", "VSS", "VBC", "VBCT", "VCM", "TEST", "TESTB", "PREN", "ARM", "LPP", "LPN", "BPP", "BPN",
                   "g4p", "g4n", "g4cp", "g4cn", "vbc4")
     # The BP CMFB sits next to G2, whose sinks it drives.
@@ -958,7 +970,7 @@ def write(top):
 
 def array_alone():
     """XC2's array as a cell of its own, with a schematic that holds XC2's instance line."""
-    parameters = array_parameters("XC2")
+    parameters = instance_parameters("XC2")
     write(assemble("cap_array_c2", [[cap_array("a", parameters, "P", "N", ARRAY_PORTS[2:7], "VSS")]], ARRAY_PORTS))
     text = " ".join(f"{key}={value}" for key, value in parameters.items())
     with open(os.path.join(os.path.dirname(GDS), "cap_array_c2.spice"), "w") as schematic:
